@@ -43,6 +43,19 @@ schematic::device nmos MNO2 {vtop iref_sq dlim vss 1u 20u 1 4} "limit: at most 0
 schematic::device nmos MNG1 {og test vss vss 1u 1u} "test high: output off"
 schematic::device nmos MNG2 {og su vss vss 1u 1u} "start-up high: output off"
 
+# Bleeds on the zero-current nodes
+# Below the breakpoint ipl, og and dlim carry no current and float at cold, so each gets about 2 nA.
+schematic::heading "bleeds, about 2 nA each"
+schematic::device nmos MNK1 {ipl iref_sq k1 vss 0.3u 100u} "ipl: 2 nA on I_PL moves the breakpoint 0.3 K"
+schematic::device nmos MNK2 {k1 iref_sq k2 vss 0.3u 100u} "three in series"
+schematic::device nmos MNK3 {k2 iref_sq vss vss 0.3u 100u} "three in series"
+schematic::device nmos MNK4 {og iref_sq k4 vss 0.3u 100u} "og: holds the mirror off at zero output"
+schematic::device nmos MNK5 {k4 iref_sq k5 vss 0.3u 100u} "three in series"
+schematic::device nmos MNK6 {k5 iref_sq vss vss 0.3u 100u} "three in series"
+schematic::device pmos MPK1 {vdda bq k7 vdda 0.3u 100u} "dlim: fed from above, so vtop never carries it"
+schematic::device pmos MPK2 {k7 bq k8 vdda 0.3u 100u} "three in series"
+schematic::device pmos MPK3 {k8 bq dlim vdda 0.3u 100u} "three in series"
+
 # Wire loads
 schematic::heading "wire loads"
 foreach {name net value} {CW1 top 5f CW2 a 5f CW3 z 5f CW4 s 10f CW5 og 5f CW6 bq 5f CW7 dlim 5f CW8 vtop 20f CW9 ipl 10f CW10 iref_sq 10f} {

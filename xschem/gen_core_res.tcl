@@ -54,12 +54,4 @@ string R2b 1400 vtop lt 18
 schematic::text 1800 -560 "R1 5 units: 5 uA branch current"
 string R1 1800 nb qb 5
 
-# Wire loads
-schematic::text 2200 -560 "wire loads: core routing"
-schematic::cpara CW1 2200 -400 vtop vss 15f
-schematic::cpara CW2 2400 -400 ra vss 5f
-schematic::cpara CW3 2600 -400 lt vss 5f
-schematic::cpara CW4 2800 -400 nb vss 10f
-schematic::cpara CW5 3000 -400 qb vss 5f
-
 schematic::write [file join [file dirname [info script]] core_res.sch]

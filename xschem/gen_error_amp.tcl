@@ -46,12 +46,4 @@ schematic::device pmos MPR1 {vdda pm a2 vdda 4u 40u} "load: long for offset"
 schematic::device pmos MOUT {vdda pg vref vdda 40u 2u 4} "output: 18-35 uA, VSG margin"
 schematic::device cmim CC {pg vdda 50u 50u 4} "15 pF dominant pole to vdda"
 
-# Wire loads
-schematic::device cpara CWPG {pg vss 10f} "wire load"
-schematic::device cpara CWX {x vss 3f} "wire load"
-schematic::device cpara CWF1 {f1 vss 3f} "wire load"
-schematic::device cpara CWF2 {f2 vss 3f} "wire load"
-schematic::device cpara CWCS {cs vss 3f} "wire load"
-schematic::device cpara CWVREF {vref vss 10f} "wire load"
-
 schematic::write [file join [file dirname [info script]] error_amp.sch]

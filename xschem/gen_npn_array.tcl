@@ -33,9 +33,4 @@ for {set unit 1} {$unit <= 28} {incr unit} {
     schematic::npn QD$unit [expr {200 + $column * 200}] [expr {550 + $row * 150}] vss vss vss
 }
 
-# Wire loads
-schematic::text 2000 -560 "wire loads: array routing"
-schematic::cpara CW1 2000 -450 qa vss 20f
-schematic::cpara CW2 2200 -450 qb vss 40f
-
 schematic::write [file join [file dirname [info script]] npn_array.sch]

@@ -37,6 +37,7 @@ schematic::device pmos MPINJ {vdda detb vref vdda 1u 10u} "feeds vref past the t
 schematic::device pmos MPD {vdda x x vdda 11u 2u} "replica of the output device: pg no lower than a few uA of output"
 schematic::device pmos MPSW {x detb pg vdda 2u 0.5u} "joins pg to the replica while active"
 schematic::device nmos MNPD {x act vss vss 1u 100u} "replica bias: 1.5-4 uA"
+schematic::device pmos MPX {vdda act x vdda 0.5u 1u} "released: x to vdda, else it floats at zero current"
 
 # Power-up state
 schematic::device cmim CUP {det vdda 10u 10u} "150 fF: det starts high"

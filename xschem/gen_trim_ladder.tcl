@@ -54,35 +54,28 @@ proc tgate {name x y a b sel sel_b} {
     pmos ${name}P [expr {$x+300}] $y $a $sel_b $b $switch_p_w $switch_p_l $switch_p_ng
 }
 
-# One-hot decoder row: NAND of literals then inverter; output sel (high) and sel_b;
-# stack names the NAND series nodes
-proc decoder_row {prefix stack x y literals sel sel_b} {
+# Two-input AND: NAND then inverter; output sel (high) and sel_b
+# The stack node is pulled up while the lower device is off. A node between two off devices
+# floats at zero current and stalls operating points at cold; a deeper stack would still leave
+# nodes at a weak NMOS high, so every gate has two inputs.
+proc and2 {prefix stack x y upper_input lower_input sel sel_b} {
     global nand_n_w nand_p_w inv_n_w inv_p_w logic_l
-    set count [llength $literals]
-    set upper $sel_b
-    for {set i 0} {$i < $count} {incr i} {
-        set lower [expr {$i == $count-1 ? "vss" : "${stack}_stack$i"}]
-        nmos ${prefix}N$i [expr {$x + 200*$i}] $y $upper [lindex $literals $i] $lower $nand_n_w $logic_l 1
-        set upper $lower
-    }
-    for {set i 0} {$i < $count} {incr i} {
-        pmos ${prefix}P$i [expr {$x + 200*($count+$i)}] $y vdda [lindex $literals $i] $sel_b $nand_p_w $logic_l 1
-    }
-    set xi [expr {$x + 200*2*$count}]
-    nmos ${prefix}IN $xi $y $sel $sel_b vss $inv_n_w $logic_l 1
-    pmos ${prefix}IP [expr {$xi+200}] $y vdda $sel_b $sel $inv_p_w $logic_l 1
+    nmos ${prefix}N0 $x $y $sel_b $upper_input ${stack}_stack $nand_n_w $logic_l 1
+    nmos ${prefix}N1 [expr {$x + 200}] $y ${stack}_stack $lower_input vss $nand_n_w $logic_l 1
+    pmos ${prefix}P0 [expr {$x + 400}] $y vdda $upper_input $sel_b $nand_p_w $logic_l 1
+    pmos ${prefix}P1 [expr {$x + 600}] $y vdda $lower_input $sel_b $nand_p_w $logic_l 1
+    pmos ${prefix}R [expr {$x + 800}] $y vdda $lower_input ${stack}_stack $nand_p_w $logic_l 1
+    nmos ${prefix}IN [expr {$x + 1000}] $y $sel $sel_b vss $inv_n_w $logic_l 1
+    pmos ${prefix}IP [expr {$x + 1200}] $y vdda $sel_b $sel $inv_p_w $logic_l 1
 }
 
-# Literal list for value v over input bits (MSB first)
-proc literals {v bits} {
-    set result {}
-    set n [llength $bits]
-    for {set i 0} {$i < $n} {incr i} {
-        set bit [expr {($v >> ($n-1-$i)) & 1}]
-        set name [lindex $bits $i]
-        lappend result [expr {$bit ? $name : "${name}b"}]
+# Predecoder: the four ANDs of two bits, outputs NAME0 to NAME3 (value = 2*high + low)
+proc predecoder {name x y high low} {
+    for {set value 0} {$value < 4} {incr value} {
+        set upper [expr {$value & 2 ? $high : "${high}b"}]
+        set lower [expr {$value & 1 ? $low : "${low}b"}]
+        and2 P[string toupper $name]$value ${name}$value $x [expr {$y + 200*$value}] $upper $lower ${name}$value ${name}${value}_b
     }
-    return $result
 }
 
 # Header and ports
@@ -94,6 +87,11 @@ foreach p {vdda vss t6 t5 t4 t3 t2 t1 t0 t6b t5b t4b t3b t2b t1b t0b lt nb ra qa
     schematic::port [expr {[regexp {^t[0-6]b?$} $p] ? "ipin" : "iopin"}] $p $port_y
     incr port_y 50
 }
+
+# Predecoders: t6 t5, t4 t3 and t2 t1
+predecoder pre_hi 2600 0 t6 t5
+predecoder pre_lo 2600 1000 t4 t3
+predecoder pre_fine 2600 2000 t2 t1
 
 # Coarse string, switches and 4-to-16 decoder
 schematic::text 40 -100 "Coarse segment: unit rppd m=4, about 550 ohm"
@@ -108,7 +106,7 @@ for {set k 0} {$k < 16} {incr k} {
         rppd RC$k 0 $y $above $tap $coarse_m
     }
     tgate SC$k 400 $y $tap fine_top coarse_sel$k coarse_sel${k}_b
-    decoder_row DC$k coarse_nand$k 1000 $y [literals $k {t6 t5 t4 t3}] coarse_sel$k coarse_sel${k}_b
+    and2 DC$k coarse_nand$k 1000 $y pre_hi[expr {$k >> 2}] pre_lo[expr {$k & 3}] coarse_sel$k coarse_sel${k}_b
 }
 
 # Fine string, switches and 3-to-8 decoder
@@ -122,7 +120,7 @@ for {set f 0} {$f < 8} {incr f} {
         rppd RF$f 0 $y $above $tap $fine_m
     }
     tgate SF$f 400 $y $tap nb fine_sel$f fine_sel${f}_b
-    decoder_row DF$f fine_nand$f 1000 $y [literals $f {t2 t1 t0}] fine_sel$f fine_sel${f}_b
+    and2 DF$f fine_nand$f 1000 $y pre_fine[expr {$f >> 1}] [expr {$f & 1 ? "t0" : "t0b"}] fine_sel$f fine_sel${f}_b
 }
 
 # Dummy pair
