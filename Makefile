@@ -5,11 +5,15 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := npn_array core_res error_amp trim_ladder level_shifter ptat_gen iref_gen comp_sub comp_square startup test_mux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN := npn_array core_res error_amp
+GDS := $(DRAWN:%=build/gds/%.gds)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists schematics main test signoff check clean npn selft
+.PHONY: all netlists layout extracted budgets rules mismatch schematics main test signoff check clean npn selft
 
-all: netlists main
+all: netlists layout main
 
 # Leaf netlists from xschem
 netlists: $(NETLISTS)
@@ -21,6 +25,15 @@ build/xschem/%.spice: xschem/%.sch
 		-o $(CURDIR)/build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; exit 1; }
+
+# Drawn core from its Magic scripts
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds build/layout
+	@echo "layout $*"
+	@PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; tail -20 build/layout/$*.log; exit 1; }
 
 # Generated schematics, typed out by their scripts
 schematics:
@@ -41,18 +54,45 @@ npn: netlists
 selft: netlists
 	tclsh scripts/selft.tcl
 
+# Extracted npn_array with selft=0 for the whole circuit
+extracted: build/extracted_selft0/npn_array.spice
+
+build/extracted_selft0/npn_array.spice: build/gds/npn_array.gds build/xschem/npn_array.spice scripts/selft0.tcl
+	tclsh scripts/selft0.tcl
+
+# Own measure of two kit rules on the drawn core
+rules: layout
+	@for cell in $(DRAWN); do \
+		echo "rules $$cell"; \
+		$(PYTHON_EXE) scripts/rules.py build/gds/$$cell.gds || exit 1; \
+	done
+
+# Wiring budgets of the drawn core on its extracted netlists
+budgets: netlists layout
+	tclsh scripts/budgets.tcl
+
+# Records too long for CI, with their results in doc/
+mismatch: netlists layout extracted
+	tclsh scripts/mismatch.tcl
+
 # Project tests
 test:
 	tclsh tests/run.tcl
 
 # Sign-off of every configuration
-signoff: netlists
+signoff: netlists layout extracted
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-check: netlists test signoff
+check: netlists layout
+	@status=0; \
+	$(MAKE) --no-print-directory test || status=1; \
+	$(MAKE) --no-print-directory rules || status=1; \
+	$(MAKE) --no-print-directory budgets || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -6,24 +6,9 @@ source [file join $root scripts measure.tcl]
 source [file join $root scripts ngspice.tcl]
 set folder [ngspice::setting DIR]
 
-# Probed copy of the top level: ammeters on I_PL and I_COMP
-set channel [open [file join $root spice arkgap.spice]]
-set text [read $channel]
-close $channel
-set probes {
-    {^xsub (vdda vss ip4 iref_sub) ipl (comp_sub)$} {xsub \1 ipl_source \2
-Vpl ipl_source ipl 0}
-    {^xsquare (vdda vss ipl iref_sq) vtop (test su comp_square)$} {xsquare \1 vtop_sink \2
-Vcomp vtop vtop_sink 0}
-}
-foreach {pattern replacement} $probes {
-    if {[regsub -line $pattern $text $replacement text] != 1} {
-        error "arkgap.spice has no line matching '$pattern'"
-    }
-}
-set channel [open [file join $folder arkgap_probed.spice] w]
-puts $channel $text
-close $channel
+# Probed copy of the top level
+source [file join $root scripts probe.tcl]
+probe::write $root $folder
 
 # Temperatures of the sweep, 27 C among them
 set temps {-40 -30 -20 -10 0 10 20 27 30 40 50 55 60 65 70 75 80 85 90 95 100 105}

@@ -40,18 +40,42 @@ puts "error_untrimmed_pct = [expr {($untrimmed - $target) / $target * 100}]"
 puts "error_trimmed_pct = [expr {($trimmed - $target) / $target * 100}]"
 
 # Mismatch samples stop here: the temperature coefficient is judged at the corners
-if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+# The mismatch record (--every-sample) sweeps every sample, in 15 C steps, with I_COMP probed.
+set record [expr {[lindex $argv 0] eq "--every-sample"}]
+if {!$record && [info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
     puts "trim: mismatch sample $::env(SIGNOFF_SEED), no temperature sweep"
     exit 0
 }
 
 # Trimmed output over temperature
 set temps {}
-for {set temp -40} {$temp <= 105} {incr temp 5} {
+set step [expr {$record ? 15 : 5}]
+for {set temp -40} {$temp < 105} {incr temp $step} {
     lappend temps $temp
 }
+lappend temps 105
 set deck [ngspice::head "arkgap trimmed output over temperature, code $code"]
-append deck "\n.include $fixture\n$dut\n"
+if {$record} {
+    source [file join $root scripts probe.tcl]
+    set probed [probe::write $root [ngspice::setting DIR]]
+    append deck "\n.include [file join $root spice bgr_core.spice]\n.include $probed\n"
+    append deck ".include [file join $root benches fixture.spice]\n$dut\n"
+    set expressions {v(vref) i(v.xdut.xtop.vcomp)}
+} else {
+    append deck "\n.include $fixture\n$dut\n"
+    set expressions {v(vref)}
+}
 append deck "Vsupply supply 0 {vdd}\nVlogic logic_source 0 {vddd}\nVtest test_source 0 0\n"
-set volts [lindex [ngspice::temperature_sweep sweep $deck $temps {v(vref)} $guesses "alter @vcode\[dc\] = $code"] 0]
+set columns [ngspice::temperature_sweep sweep $deck $temps $expressions $guesses "alter @vcode\[dc\] = $code"]
+set volts [lindex $columns 0]
 puts "tc_ppm = [measure::box_tc_ppm $temps $volts $trimmed]"
+
+# Largest departure from the target and I_COMP at 105 C
+if {$record} {
+    set departure 0
+    foreach volt $volts {
+        set departure [expr {max($departure, abs($volt - $target))}]
+    }
+    puts "departure_mv = [expr {$departure * 1e3}]"
+    puts "icomp_105_na = [expr {abs([lindex $columns 1 end]) * 1e9}]"
+}

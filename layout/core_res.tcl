@@ -124,11 +124,19 @@ foreach r {1 0 -1} {
     foreach c [cols -19 19] { seg $c $r }
 }
 
-# R1: nb at the top of column -2, qb at the bottom of column 2, Metal1 only
+# R1: nb at the top of column -2, qb at the end of a link from the bottom of column 2
 puts "core_res: R1, Rt and R2a//"
 serp 0 [cols -2 2] t
 set nb [pad 0 t -2 m1]
-set qb [pad 0 b 2 m1]
+set q2 [pad 0 b 2 via1]
+
+# R1 balance link: Metal2 0.4 um wide, pad zone of channel 2, qb pad at its end.
+# It gives R1 its share of the R2b link's wiring, so R2b/R1 keeps its ratio.
+set qx 16.5 ;# far end, set on the extracted R2b/R1
+set qy [lindex $q2 1]
+rect m2 [expr {[cx 2] + $hw}] $qy [expr {$qx - $hw}] [expr {$qy + 0.4}]
+rect m2 [expr {$qx - $hw}] $qy [expr {$qx + $hw}] [expr {$qy + 2 * $hw}]
+set qb [list $qy [expr {$qy + 2 * $hw}]]
 
 # Rt: vref, four left, channel 1 track 1 across, four right, vtop
 serp 0 [cols -8 -5] t
@@ -156,13 +164,21 @@ serp -1 [cols 0 9] t
 riser 0 [stack 1 b 0] [stack -1 t 0]
 tap -1 t 9 2 1
 
-# R2b: vtop, T columns 9 to 1, jog in channel 0, riser in column -1, B columns -1 to -9, lt
+# R2b: vtop, T columns 9 to 1, balance link in channel 0, riser in column -1, B columns -1 to -9, lt
 serp 1 [cols 9 1] b
 serp -1 [cols -1 -9] t
 set jog [pad 1 t 1 via1]
-rect m2 [expr {[cx -1] - $hw}] [lindex $jog 0] [expr {[cx 1] + $hw}] [lindex $jog 1]
-rect via2 [expr {[cx -1] - $hw}] [lindex $jog 0] [expr {[cx -1] + $hw}] [lindex $jog 1]
 riser -1 $jog [stack -1 t -1]
+
+# R2b balance link: Metal2 out from column 1, Metal3 back to the riser, 0.4 um wide.
+# R2a's path sees more wiring (the vtop track's drop from Rt to Rb, the n20 and ra links);
+# this link matches it, referred through rho.
+set lw 0.4
+set lx -18.0 ;# far end, set on the extracted R2b/R2a
+set ly [expr {([lindex $jog 0] + [lindex $jog 1]) / 2.0}]
+rect m2 [expr {$lx - $hw}] [expr {$ly - $lw / 2}] [expr {[cx 1] - $hw}] [expr {$ly + $lw / 2}]
+rect via2 [expr {$lx - $hw}] [expr {$ly - $hw}] [expr {$lx + $hw}] [expr {$ly + $hw}]
+rect m3 [expr {$lx - $hw}] [expr {$ly - $lw / 2}] [expr {[cx -1] - 0.75}] [expr {$ly + $lw / 2}]
 set lt [pad -1 b -9 m1]
 
 # Rb: vtop, TL, ML, channel 1 track 2, MR, TR, riser in column 10, BR, channel 2 track 0, BL, vss
@@ -202,6 +218,26 @@ ring_side [expr {-$rx - 1.0}] $ry [expr {$rx + 1.0}] [expr {$ry + 1.0}]
 ring_side [expr {-$rx - 1.0}] [expr {-$ry - 1.0}] [expr {-$rx}] [expr {$ry + 1.0}]
 ring_side $rx [expr {-$ry - 1.0}] [expr {$rx + 1.0}] [expr {$ry + 1.0}]
 
+# nb balance plate: Metal1 on nb over the substrate, Metal2 on vss above it
+# Node A's wiring in npn_array and error_amp has about 14 fF more than node B's; this adds it to nb.
+# Channel 1 between the Rb dogleg and the vtop tap, 0.6 um clear of both and of the heads
+set plx1 [expr {[cx -17] + $hw + 0.6}]
+set plx2 [expr {[cx -10] - $hw - 0.6}]
+set ply1 [expr {[hy 0 t] + 0.42 + 0.6}]
+set ply2 [expr {[hy 1 b] - 0.42 - 0.6}]
+rect m1 $plx1 $ply1 $plx2 $ply2
+# nb feed: Metal3 low in the pad zone of channel 1, away from track 0 (ra)
+set fy1 [expr {[lindex $nb 0] + 0.5}]
+set fy2 [expr {$fy1 + 0.6}]
+foreach x [list [expr {[cx -2] - $hw}] [expr {$plx2 - 2 * $hw}]] {
+    rect via1 $x $fy1 [expr {$x + 2 * $hw}] $fy2
+    rect via2 $x $fy1 [expr {$x + 2 * $hw}] $fy2
+}
+rect m3 [expr {$plx2 - 2 * $hw}] $fy1 [expr {[cx -2] + $hw}] $fy2
+# vss shield: Metal2 from the ring over the plate, 0.6 um clear of the feed
+rect m2 [expr {-$rx - 1.0}] $ply1 [expr {$plx2 - 2 * $hw - 0.6}] $ply2
+rect via1 [expr {-$rx - 0.9}] [expr {$ply1 + 0.1}] [expr {-$rx - 0.1}] [expr {$ply2 - 0.1}]
+
 # Dummies: both heads on the ring; BL's last head joins the B row's left dummies
 foreach side {-1 1} {
     foreach {r s first} {1 t 18 1 b 18 0 t 19 0 b 19 -1 t 18 -1 b 18} {
@@ -219,9 +255,10 @@ proc port_label {name layer x1 x2 span} {
     box values [um $x1] [um [expr {min($y1, $y2)}]] [um $x2] [um [expr {max($y1, $y2)}]]
     label $name c $layer
 }
-foreach {name c} {vref -8 nb -2 qb 2 lt -9} {
+foreach {name c} {vref -8 nb -2 lt -9} {
     port_label $name m1 [expr {[cx $c] - $hw}] [expr {[cx $c] + $hw}] [set $name]
 }
+port_label qb m2 [expr {$qx - $hw}] [expr {$qx + $hw}] $qb
 port_label vtop m2 -1.0 1.0 [list [expr {[ty 1 3] - $tw / 2}] [expr {[ty 1 3] + $tw / 2}]]
 port_label ra m2 -1.0 1.0 [list [expr {[ty 1 0] - $tw / 2}] [expr {[ty 1 0] + $tw / 2}]]
 port_label vss m1 -1.0 1.0 [list [expr {-$ry - 1.0}] [expr {-$ry}]]

@@ -59,10 +59,36 @@ proc ngspice::run {name text {allowed {}}} {
     return $output
 }
 
+# Operating points of a run that Newton alone did not bring to convergence, from ngspice's notes
+proc ngspice::stepping {path} {
+    if {![file exists $path]} {
+        return ""
+    }
+    set channel [open $path]
+    set notes [read $channel]
+    close $channel
+    set words {}
+    foreach {pattern what} {
+        {Dynamic gmin stepping completed} "gmin stepping"
+        {True gmin stepping completed} "true gmin stepping"
+        {[Ss]ource stepping completed} "source stepping"
+        {Transient op finished} "the transient operating point"
+    } {
+        set count [llength [regexp -all -inline $pattern $notes]]
+        if {$count > 0} {
+            lappend words "$count by $what"
+        }
+    }
+    if {[llength $words] == 0} {
+        return ""
+    }
+    return "operating points reached [join $words {, }]"
+}
+
 # Control lines for a temperature sweep made of operating points
 # A DC temperature sweep can stall for many minutes where a step flips a latch; a fresh operating point at each temperature does not.
 proc ngspice::temperature_points {temps expressions} {
-    set lines {}
+    set lines [list "rusage cputime"]
     set index 0
     foreach temp $temps {
         lappend lines "option temp=$temp" "op"
@@ -73,7 +99,7 @@ proc ngspice::temperature_points {temps expressions} {
             lappend names point_${index}_$column
             incr column
         }
-        lappend lines "print [join $names]"
+        lappend lines "print [join $names]" "rusage cputime"
         incr index
     }
     return [join $lines \n]
@@ -110,6 +136,14 @@ proc ngspice::temperature_sweep {name text temps expressions guesses {setup {}}}
             puts "$name: $output"
             set output ""
         }
+        # CPU time of each point, and the help its operating points needed
+        # The first call, before any analysis, may print nothing, so the last one for each point is taken
+        set seconds {}
+        foreach {match value} [regexp -all -inline {since last call \(seconds\) = (\S+)} $output] {
+            lappend seconds $value
+        }
+        set seconds [lrange $seconds end-[expr {[llength $remaining] - 1}] end]
+        set stepped [ngspice::stepping [file join [ngspice::setting DIR] ${name}_$attempt.err]]
         set index 0
         set missing {}
         foreach temp $remaining {
@@ -121,12 +155,17 @@ proc ngspice::temperature_sweep {name text temps expressions guesses {setup {}}}
                 }
                 lappend values $value
             }
+            set cpu [lindex $seconds $index]
             if {[llength $values] == 0} {
                 lappend missing $temp
             } else {
                 dict set found $temp $values
+                puts [format "%s: %g C  %s  %s CPU-s" $name $temp [join $values "  "] [expr {$cpu eq "" ? "?" : $cpu}]]
             }
             incr index
+        }
+        if {$stepped ne ""} {
+            puts "$name: [file tail $guess]: $stepped"
         }
         if {[llength $missing] > 0} {
             puts "$name: no operating point at [join $missing {, }] C with [file tail $guess]"

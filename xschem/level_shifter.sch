@@ -104,3 +104,12 @@ C {lab_pin.sym} 1200 830 0 0 {name=l62 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1500 800 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1500 770 0 0 {name=l63 lab=force_on}
 C {lab_pin.sym} 1500 830 0 0 {name=l64 lab=vss}
+T {power-up state: without it vddd_low lags the VDDA ramp behind the long pull-up, the default lets go mid-ramp and the latches resolve at random} 0 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C7 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 0 {name=l65 lab=vddd_low}
+C {lab_pin.sym} 0 1230 0 0 {name=l66 lab=vdda}
+T {150 fF: vddd_low starts at VDDA, default on} 40 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1200 0 0 {name=C8 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1170 0 0 {name=l67 lab=vddd_ok}
+C {lab_pin.sym} 400 1230 0 0 {name=l68 lab=vss}
+T {150 fF: vddd_ok starts low} 440 1245 0 0 0.2 0.2 {}

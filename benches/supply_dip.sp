@@ -1,0 +1,51 @@
+arkgap supply dips and returns
+
+.include benches/design.spice
+.include benches/fixture.spice
+xdut vdda vddd 0 vref atest trim6 trim5 trim4 trim3 trim2 trim1 trim0 test_en arkgap
+Vlogic logic_source 0 {vddd}
+Vtest test_source 0 0
+.option method=gear reltol=1e-4
+
+* Supply: 10 us ramp, then two dips with 1 us edges, each 20 us long and 60 us apart.
+* The shallow dip to 1.6 V is below the amplifier's stack, so pg runs to the bottom
+* while vref stays above the start-up trip; the deep dip to 0.6 V lets vref fall
+* below it, so the start-up engages again on the return.
+Vsupply supply 0 pwl(0 0 10u {vdd} 60u {vdd} 61u 1.6 81u 1.6 82u {vdd}
++ 142u {vdd} 143u 0.6 163u 0.6 164u {vdd} 224u {vdd})
+
+.tran 20n 224u uic
+
+.control
+run
+
+* Reference: the settled output before the first dip
+meas tran vref_before_v find v(vref) at=59u
+let band = 1e-3 * vref_before_v
+
+* Shallow dip: lowest vdda-side state, then peak and settling after the return at 82 us
+let after = (time ge 82u) * (time le 142u)
+let shallow_peak_v = vecmax(v(vref) * after)
+let shallow_min_v = vecmin(v(vref) + 10 * (1 - ((time ge 61u) * (time le 82u))))
+let outside = abs(v(vref) - vref_before_v) gt band
+let shallow_last = vecmax(outside * after * time)
+let shallow_settle_us = 1e6 * (shallow_last - 82u) * (shallow_last gt 82u)
+
+* Deep dip: the same after the return at 164 us
+let after = time ge 164u
+let deep_peak_v = vecmax(v(vref) * after)
+let deep_min_v = vecmin(v(vref) + 10 * (1 - ((time ge 143u) * (time le 164u))))
+let deep_last = vecmax(outside * after * time)
+let deep_settle_us = 1e6 * (deep_last - 164u) * (deep_last gt 164u)
+
+* Whether the start-up engaged in each dip, as a check of the dip depths
+let shallow_startup = vecmax(v(xdut.xtop.su) * ((time ge 61u) * (time le 100u))) gt 0.5
+let deep_startup = vecmax(v(xdut.xtop.su) * ((time ge 143u) * (time le 180u))) gt 0.5
+
+* Worst of the two returns
+let vref_peak_v = shallow_peak_v + (deep_peak_v - shallow_peak_v) * (deep_peak_v gt shallow_peak_v)
+let settle_us = shallow_settle_us + (deep_settle_us - shallow_settle_us) * (deep_settle_us gt shallow_settle_us)
+print vref_before_v shallow_min_v shallow_startup shallow_peak_v shallow_settle_us
+print deep_min_v deep_startup deep_peak_v deep_settle_us vref_peak_v settle_us
+.endc
+.end

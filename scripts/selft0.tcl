@@ -1,0 +1,44 @@
+#!/usr/bin/env tclsh
+# Extracted npn_array with selft=0 on every npn13G2
+
+# Magic's extraction carries only the size of each npn13G2, so the kit's default selft=1 returns.
+# Its self-heating network stalls the start-up at zero current and cold, as in the schematic.
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cell npn_array
+set source [file join $root build extracted $cell.spice]
+set target [file join $root build extracted_selft0 $cell.spice]
+
+puts "selft0: extracting $cell"
+if {[catch {exec signoff extract [file join $root signoff $cell.toml] $cell 2>@1} output]} {
+    puts $output
+    error "selft0: extraction of $cell failed"
+}
+if {![file exists $source]} {
+    error "selft0: $source is missing"
+}
+set channel [open $source]
+set lines [split [read $channel] \n]
+close $channel
+
+# Each npn13G2 instance gets selft=0
+set count 0
+set result {}
+foreach line $lines {
+    if {[regexp -nocase {^x\S*\s.*\snpn13g2(\s|$)} $line]} {
+        if {[regexp -nocase {\sselft\s*=} $line]} {
+            error "selft0: an instance already sets selft: $line"
+        }
+        append line " selft=0"
+        incr count
+    }
+    lappend result $line
+}
+if {$count != 64} {
+    error "selft0: $count npn13G2 instances found, 64 expected"
+}
+file mkdir [file dirname $target]
+set channel [open $target w]
+puts $channel "* $cell extracted by Magic through signoff, with selft=0 added by scripts/selft0.tcl"
+puts $channel [join $result \n]
+close $channel
+puts "selft0: wrote $target with $count instances at selft=0"

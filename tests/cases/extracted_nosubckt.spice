@@ -1,0 +1,2 @@
+* a netlist with no subcircuit
+Cw0 a vss 1f

@@ -57,3 +57,11 @@ Temperature sweeps of the whole circuit as one DC sweep stalled for over ten min
 ## Late logic supply with mismatch
 
 In the CI run of commit 165e59a, 8 of the 20 mismatch samples of the late-VDDD start-up (tt, 2.5 V, logic supply 20 us late) stopped with 'timestep too small' at about 7 us, at the core's npn pair, while the corner runs and the other 12 samples settled in 35 to 37 us. The cause is not found yet; the row vddd_late_mismatch is on the pending list.
+
+## Nodes that float at cold
+
+At slow_cold the whole-circuit operating point went through dynamic gmin stepping from the short guess (28 CPU-s), and with gmin and source stepping switched off it fell into the transient operating point for 1.7 CPU-minutes. Solving with `rshunt` at 1e12 and at 1e16 ohm and comparing every node showed 48 nodes that moved by more than 1 mV, so nothing but a shunt defined them: the internal nodes of the ladder decoders' three- and four-input NAND stacks (a node between two off devices), comp_sub's output ipl and the squarer's og and dlim below the breakpoint (diode-connected devices at zero current), and the start-up replica node x once released. The decoders are now two-input gates behind three predecoders, with a pull-up on each stack node while the lower device is off, since a deeper stack still left nodes at a weak NMOS high. The squarer has bleeds of about 2 nA on ipl and og and a 2 nA feed into dlim from above, so vtop never carries it, and the start-up pulls x to vdda once released. After the fix no node moves by more than 1 mV between the two shunts.
+
+## Operating points still need gmin stepping
+
+With every node defined, Newton alone still fails from the short guess at every corner, and even from a full guess of every node printed to seven digits it converges at some temperatures and not at others (at tt: -40, 0, 15 and 40 C converge, 27, 60, 80 and 105 C do not). A DC temperature sweep fails at its second point even with 0.2 K steps, with the transient fallback reporting trouble at the core's npn QA1, and KLU refuses the nodesets. Two findings point at the devices rather than at the circuit: the kit's OSDI resistor and MOS models report node voltages beyond their vmax during the Newton steps (they have no junction limiting), and with the 28 dummy npn13G2 of the array left out, Newton converges from the full guess at 27, 60 and 80 C where it failed with them. A dummy with every terminal on vss carries no current, so the dummies are electrically idle, but they are kept in the schematic and the layout, as drawn. Every sweep therefore still lets ngspice step gmin where Newton fails, and now prints, for each run, how many operating points needed it, and the CPU-seconds of each point.
