@@ -9,9 +9,10 @@ DRAWN := npn_array core_res error_amp
 GDS := $(DRAWN:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+MISMATCH_CORES ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout extracted budgets rules mismatch schematics main test signoff check clean npn selft
+.PHONY: all netlists layout extracted budgets rules mismatch pictures schematics main test signoff check clean npn selft
 
 all: netlists layout main
 
@@ -71,9 +72,15 @@ rules: layout
 budgets: netlists layout
 	tclsh scripts/budgets.tcl
 
+# Layout pictures for the README
+pictures: layout
+	@for cell in $(DRAWN); do \
+		$(PYTHON_EXE) scripts/layout_png.py build/gds/$$cell.gds doc/img/$$cell.png || exit 1; \
+	done
+
 # Records too long for CI, with their results in doc/
 mismatch: netlists layout extracted
-	tclsh scripts/mismatch.tcl
+	tclsh scripts/mismatch.tcl $(MISMATCH_CORES)
 
 # Project tests
 test:

@@ -23,10 +23,12 @@ run
 meas tran vref_before_v find v(vref) at=59u
 let band = 1e-3 * vref_before_v
 
-* Shallow dip: lowest vdda-side state, then peak and settling after the return at 82 us
+* Shallow dip: lowest output and pg during it, then peak and settling after the return at 82 us
 let after = (time ge 82u) * (time le 142u)
 let shallow_peak_v = vecmax(v(vref) * after)
-let shallow_min_v = vecmin(v(vref) + 10 * (1 - ((time ge 61u) * (time le 82u))))
+let during = (time ge 61u) * (time le 82u)
+let shallow_min_v = vecmin(v(vref) + 10 * (1 - during))
+let shallow_pg_min_v = vecmin(v(xdut.xtop.pg) + 10 * (1 - during))
 let outside = abs(v(vref) - vref_before_v) gt band
 let shallow_last = vecmax(outside * after * time)
 let shallow_settle_us = 1e6 * (shallow_last - 82u) * (shallow_last gt 82u)
@@ -34,7 +36,8 @@ let shallow_settle_us = 1e6 * (shallow_last - 82u) * (shallow_last gt 82u)
 * Deep dip: the same after the return at 164 us
 let after = time ge 164u
 let deep_peak_v = vecmax(v(vref) * after)
-let deep_min_v = vecmin(v(vref) + 10 * (1 - ((time ge 143u) * (time le 164u))))
+let during = (time ge 143u) * (time le 164u)
+let deep_min_v = vecmin(v(vref) + 10 * (1 - during))
 let deep_last = vecmax(outside * after * time)
 let deep_settle_us = 1e6 * (deep_last - 164u) * (deep_last gt 164u)
 
@@ -45,7 +48,7 @@ let deep_startup = vecmax(v(xdut.xtop.su) * ((time ge 143u) * (time le 180u))) g
 * Worst of the two returns
 let vref_peak_v = shallow_peak_v + (deep_peak_v - shallow_peak_v) * (deep_peak_v gt shallow_peak_v)
 let settle_us = shallow_settle_us + (deep_settle_us - shallow_settle_us) * (deep_settle_us gt shallow_settle_us)
-print vref_before_v shallow_min_v shallow_startup shallow_peak_v shallow_settle_us
+print vref_before_v shallow_min_v shallow_pg_min_v shallow_startup shallow_peak_v shallow_settle_us
 print deep_min_v deep_startup deep_peak_v deep_settle_us vref_peak_v settle_us
 .endc
 .end

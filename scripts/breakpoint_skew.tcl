@@ -3,7 +3,6 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-set folder build/crossings/skew
 set config benches/crossings.toml
 
 # I_REF share of the comp_sub mirror
@@ -12,6 +11,7 @@ set share 0.95
 if {[llength $argv] > 0} {
     set share [lindex $argv 0]
 }
+set folder build/crossings/skew_$share
 
 # Copy the leaf netlists
 file delete -force $folder

@@ -4,13 +4,14 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set out [file join $root build mismatch]
 set samples 30
+set cores [expr {[llength $argv] > 0 ? [lindex $argv 0] : 8}]
 set names {tc_ppm departure_mv icomp_105_na error_untrimmed_pct code}
 
 # Every sample through signoff, typical corner, extracted core
 puts "mismatch: $samples samples of the trim bench at typical, each swept over temperature"
 file delete -force $out
 set status [catch {exec signoff sim [file join $root benches mismatch.toml] record --corner tt --samples $samples \
-    --out $out >@ stdout 2>@ stderr} message]
+    -j $cores --out $out >@ stdout 2>@ stderr} message]
 if {$status} {
     puts "mismatch: signoff sim ended with an error: $message"
 }

@@ -40,7 +40,8 @@ schematic::device nmos MNPD {x act vss vss 1u 100u} "replica bias: 1.5-4 uA"
 schematic::device pmos MPX {vdda act x vdda 0.5u 1u} "released: x to vdda, else it floats at zero current"
 
 # Power-up state
-schematic::device cmim CUP {det vdda 10u 10u} "150 fF: det starts high"
+# A 150 fF CUP coupled the supply ramp into det and held the start-up on until the ramp ended, while vref ran past 1.2 V.
+schematic::device cmim CUP {det vdda 5u 5u} "40 fF: det starts high, little ramp coupling"
 schematic::device cmim CDN {detb vss 10u 10u} "150 fF: detb starts low"
 
 # Wire loads
