@@ -7,6 +7,12 @@ set samples 30
 set cores [expr {[llength $argv] > 0 ? [lindex $argv 0] : 8}]
 set names {tc_ppm departure_mv icomp_105_na error_untrimmed_pct code}
 
+# Commit of the run, read before it starts
+set commit [string trim [exec git -C $root rev-parse --short HEAD]]
+if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
+    append commit " with uncommitted changes"
+}
+
 # Every sample through signoff, typical corner, extracted core
 puts "mismatch: $samples samples of the trim bench at typical, each swept over temperature"
 file delete -force $out
@@ -58,7 +64,6 @@ foreach name {tc_ppm departure_mv icomp_105_na error_untrimmed_pct} column {1 2 
 }
 
 # Record for doc/mismatch.md
-set commit [string trim [exec git -C $root rev-parse --short HEAD]]
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 set lines [list "# Mismatch record" "" \
     "This record shows how the trimmed reference spreads over mismatch at typical (tt, 3.3 V). Each of $samples fixed-seed samples is trimmed by the tester's code search at 27 C, then swept from -40 to 105 C in 15 C steps at that code, on the extracted drawn core. It is a make target (\`make mismatch\`, scripts/mismatch.tcl) and not a CI row, because it takes about [expr {$samples * 19}] whole-circuit operating points." "" \
