@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 MISMATCH_CORES ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout extracted budgets rules mismatch pictures schematics main test signoff check clean npn selft
+.PHONY: all netlists layout extracted budgets rules mismatch pictures schematics guess main test signoff check clean npn selft
 
 all: netlists layout main
 
@@ -43,6 +43,10 @@ schematics:
 		echo "schematic $$cell"; \
 		tclsh xschem/gen_$$cell.tcl || exit 1; \
 	done
+
+# Operating-point guess of the benches, typed out by its script
+guess: netlists
+	tclsh scripts/guess.tcl
 
 # Main job at typical
 main: netlists

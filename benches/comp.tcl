@@ -24,8 +24,7 @@ proc sweep {mode level} {
     append deck "xdut vdda vddd 0 vref atest trim6 trim5 trim4 trim3 trim2 trim1 trim0 test_en arkgap\n"
     append deck "Vsupply supply 0 {vdd}\nVlogic logic_source 0 {vddd}\nVtest test_source 0 {$level}\n"
     set expressions {v(vref) i(v.xdut.xtop.vpl) i(v.xdut.xtop.vcomp)}
-    set guesses [list [file join $root benches guess.spice] [file join $root benches guess_full.spice]]
-    return [ngspice::temperature_sweep $mode $deck $temps $expressions $guesses]
+    return [ngspice::temperature_sweep $mode $deck $temps $expressions [file join $root benches guess_full.spice]]
 }
 
 lassign [sweep normal 0] vref_normal pl_normal comp_normal

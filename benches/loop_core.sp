@@ -4,8 +4,7 @@ arkgap core loop gain
 .include benches/design.spice
 .include benches/fixture.spice
 xdut vdda vddd 0 vref vdrive atest trim6 trim5 trim4 trim3 trim2 trim1 trim0 test_en arkgap_split
-.nodeset v(vref)=1.2 v(xdut.vtop)=0.9 v(xdut.xcore.qa)=0.67 v(xdut.xcore.nb)=0.67 v(xdut.xcore.qb)=0.62
-.nodeset v(xdut.xptat.vn)=1.4 v(xdut.xptat.xa)=0.6 v(xdut.xiref.vfb)=1.2
+.include benches/guess_split.spice
 Vsupply supply 0 {vdd}
 Vlogic logic_source 0 {vddd}
 Vtest test_source 0 0

@@ -2,6 +2,9 @@
 
 * Needs Vinject from vref to vdrive (ac 1) and Iinject into vref (ac 0); vdrive returns the loop.
 .control
+* Guess at the run temperature
+alterparam tguess = $temp
+reset
 ac dec 40 0.01 10g
 let tv = -v(vdrive) / v(vref)
 alter @vinject[acmag] = 0

@@ -38,7 +38,7 @@ set deck [join [list "arkgap reference-current loop gain" ".include [ngspice::se
     ".include [file join $folder cells_probed.spice]" ".include [file join $root benches design.spice]" \
     ".include [file join $root benches fixture.spice]" \
     "xdut vdda vddd 0 vref atest trim6 trim5 trim4 trim3 trim2 trim1 trim0 test_en arkgap" \
-    ".include [file join $root benches guess.spice]" \
+    ".include [file join $root benches guess_full.spice]" \
     "Vsupply supply 0 {vdd}" "Vlogic logic_source 0 {vddd}" "Vtest test_source 0 0" \
     ".control" "ac dec 40 0.01 10g" \
     "let tloop = -v(xdut.xtop.xiref.vfb) / v(xdut.xtop.xiref.vfb_forward)" ".endc" \

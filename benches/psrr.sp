@@ -3,12 +3,15 @@ arkgap supply rejection
 .include benches/design.spice
 .include benches/fixture.spice
 xdut vdda vddd 0 vref atest trim6 trim5 trim4 trim3 trim2 trim1 trim0 test_en arkgap
-.include benches/guess.spice
+.include benches/guess_full.spice
 Vsupply supply 0 dc {vdd} ac 1
 Vlogic logic_source 0 {vddd}
 Vtest test_source 0 0
 
 .control
+* Guess at the run temperature
+alterparam tguess = $temp
+reset
 op
 print v(vref)
 ac dec 20 10 100meg

@@ -8,9 +8,9 @@ Vtest test_source 0 0
 .option method=gear reltol=1e-4
 
 * Supply: 10 us ramp, then two dips with 1 us edges, each 20 us long and 60 us apart.
-* The shallow dip to 1.6 V is below the amplifier's stack, so pg runs to the bottom
-* while vref stays above the start-up trip; the deep dip to 0.6 V lets vref fall
-* below it, so the start-up engages again on the return.
+* The shallow dip to 1.6 V leaves the amplifier's stack without headroom, which the
+* start-up's supply sense catches while vref is still above its trip; the deep dip
+* to 0.6 V also lets vref fall below the trip.
 Vsupply supply 0 pwl(0 0 10u {vdd} 60u {vdd} 61u 1.6 81u 1.6 82u {vdd}
 + 142u {vdd} 143u 0.6 163u 0.6 164u {vdd} 224u {vdd})
 
@@ -41,7 +41,7 @@ let deep_min_v = vecmin(v(vref) + 10 * (1 - during))
 let deep_last = vecmax(outside * after * time)
 let deep_settle_us = 1e6 * (deep_last - 164u) * (deep_last gt 164u)
 
-* Whether the start-up engaged in each dip, as a check of the dip depths
+* Whether the start-up engaged in each dip
 let shallow_startup = vecmax(v(xdut.xtop.su) * ((time ge 61u) * (time le 100u))) gt 0.5
 let deep_startup = vecmax(v(xdut.xtop.su) * ((time ge 143u) * (time le 180u))) gt 0.5
 

@@ -8,19 +8,19 @@ source [file join $root scripts ngspice.tcl]
 set target 1.2
 set fixture "[file join $root benches design.spice]\n.include [file join $root benches fixture.spice]"
 set dut "xdut vdda vddd 0 vref atest trim6 trim5 trim4 trim3 trim2 trim1 trim0 test_en arkgap"
-set guesses [list [file join $root benches guess.spice] [file join $root benches guess_full.spice]]
+set guess [file join $root benches guess_full.spice]
 
 # Output at one code, 27 C; a code measured once is not simulated again
 set measured [dict create]
 proc output_at {code} {
-    global fixture dut measured guesses
+    global fixture dut measured guess
     if {[dict exists $measured $code]} {
         return [dict get $measured $code]
     }
     set deck [ngspice::head "arkgap trim point, code $code"]
     append deck "\n.include $fixture\n$dut\n"
     append deck "Vsupply supply 0 {vdd}\nVlogic logic_source 0 {vddd}\nVtest test_source 0 0\n"
-    set value [lindex [ngspice::temperature_sweep code_$code $deck 27 {v(vref)} $guesses "alter @vcode\[dc\] = $code"] 0 0]
+    set value [lindex [ngspice::temperature_sweep code_$code $deck 27 {v(vref)} $guess "alterparam code = $code\nreset"] 0 0]
     puts "code $code: vref = $value V"
     dict set measured $code $value
     return $value
@@ -66,7 +66,7 @@ if {$record} {
     set expressions {v(vref)}
 }
 append deck "Vsupply supply 0 {vdd}\nVlogic logic_source 0 {vddd}\nVtest test_source 0 0\n"
-set columns [ngspice::temperature_sweep sweep $deck $temps $expressions $guesses "alter @vcode\[dc\] = $code"]
+set columns [ngspice::temperature_sweep sweep $deck $temps $expressions $guess "alterparam code = $code\nreset"]
 set volts [lindex $columns 0]
 puts "tc_ppm = [measure::box_tc_ppm $temps $volts $trimmed]"
 

@@ -3,17 +3,21 @@ arkgap trim code sweep
 .include benches/design.spice
 .include benches/fixture.spice
 xdut vdda vddd 0 vref atest trim6 trim5 trim4 trim3 trim2 trim1 trim0 test_en arkgap
-.include benches/guess.spice
+.include benches/guess_full.spice
 Vsupply supply 0 {vdd}
 Vlogic logic_source 0 {vddd}
 Vtest test_source 0 0
 
 * Codes 0 to 127, an operating point each: a DC sweep across a latch flip in the level shifters does not converge
+* alterparam and reset move the guess's logic nodes with the code
 .control
+* Guess at the run temperature; each code resets below
+alterparam tguess = $temp
 let output = vector(128)
 let code = 0
 while code < 128
-  alter @vcode[dc] = code
+  alterparam code = $&code
+  reset
   op
   let output[code] = v(vref)
   let code = code + 1

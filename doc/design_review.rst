@@ -59,7 +59,7 @@ First review
      - With VDDA up and VDDD absent or late, the level shifters latched any code and could latch test mode.
      - high
      - VDDD-valid detector in every level shifter, forcing code 64 and test_en 0 below about 0.7 V.
-     - Benches startup_vddd_off and startup_vddd_late at the three corners: 1.197 to 1.205 V, settled in 37.3 us or less. Row vddd_late_mismatch: 8 of 20 samples stop on a simulator time-step failure, on the pending list.
+     - Benches startup_vddd_off and startup_vddd_late at the three corners: 1.197 to 1.205 V, settled in 37.3 us or less. Row vddd_late_mismatch: all 20 samples settle in 35.5 to 36.8 us, since the detector holds the default from the start of the VDDA ramp (doc/failures.md).
    * - 10
      - Start-up from zero current at -40 C stalled on the kit's self-heating network.
      - high

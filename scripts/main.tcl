@@ -15,11 +15,11 @@ lappend lines ".include $kit::root/benches/design.spice" ".include $kit::root/be
     "xdut vdda vddd 0 vref atest trim6 trim5 trim4 trim3 trim2 trim1 trim0 test_en arkgap" \
     "Vsupply supply 0 {vdd}" "Vlogic logic_source 0 {vddd}" "Vtest test_source 0 0"
 set deck [join $lines \n]
-set guesses [list $kit::root/benches/guess.spice $kit::root/benches/guess_full.spice]
+set guess $kit::root/benches/guess_full.spice
 
 # Output and supply current at 27 C
 puts "main: simulating the reference at typical, 3.3 V, reset code 64"
-lassign [ngspice::temperature_sweep main_27 $deck 27 {v(vref) -i(vsupply)} $guesses] vref current
+lassign [ngspice::temperature_sweep main_27 $deck 27 {v(vref) -i(vsupply)} $guess] vref current
 puts [format "main: vref at 27 C = %.5f V, supply current = %.1f uA" $vref [expr {$current * 1e6}]]
 
 # Output from -40 to 105 C
@@ -27,7 +27,7 @@ set temps {}
 for {set temp -40} {$temp <= 105} {incr temp 5} {
     lappend temps $temp
 }
-set volts [lindex [ngspice::temperature_sweep main_sweep $deck $temps {v(vref)} $guesses] 0]
+set volts [lindex [ngspice::temperature_sweep main_sweep $deck $temps {v(vref)} $guess] 0]
 puts "main: temperature (C)  vref (V)"
 foreach temp $temps volt $volts {
     puts [format "main: %8.1f %12.6f" $temp $volt]

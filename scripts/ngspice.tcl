@@ -85,103 +85,116 @@ proc ngspice::stepping {path} {
     return "operating points reached [join $words {, }]"
 }
 
-# Control lines for a temperature sweep made of operating points
-# A DC temperature sweep can stall for many minutes where a step flips a latch; a fresh operating point at each temperature does not.
+# Control lines for a temperature sweep: DC sweeps in 1 C steps out from 27 C
+# Each point starts from the one before, so only the 27 C point starts from the guess. The curvature
+# chain turns on within a few kelvin, which a 5 C step did not cross by Newton alone.
 proc ngspice::temperature_points {temps expressions} {
     set lines [list "rusage cputime"]
     set index 0
-    foreach temp $temps {
-        lappend lines "option temp=$temp" "op"
+    foreach {direction chosen} [ngspice::temperature_halves $temps] {
+        if {[llength $chosen] == 0} {
+            continue
+        }
+        set end [lindex [lsort -integer $chosen] [expr {$direction > 0 ? "end" : 0}]]
+        # A sweep of one point prints nothing
+        if {$end == 27} {
+            set end 26
+        }
+        lappend lines "dc temp 27 [expr {$end + 0.01 * $direction}] $direction"
         set names {}
-        set column 0
-        foreach expression $expressions {
-            lappend lines "let point_${index}_$column = $expression"
-            lappend names point_${index}_$column
-            incr column
+        foreach temp $chosen {
+            set column 0
+            foreach expression $expressions {
+                lappend lines "let point_${index}_$column = ($expression)\[[expr {abs($temp - 27)}]\]"
+                lappend names point_${index}_$column
+                incr column
+            }
+            incr index
         }
         lappend lines "print [join $names]" "rusage cputime"
-        incr index
     }
     return [join $lines \n]
 }
 
-# Columns of such a sweep: one list of values for each expression
-proc ngspice::temperature_columns {output temps expressions} {
-    set columns {}
-    for {set column 0} {$column < [llength $expressions]} {incr column} {
-        set names {}
-        for {set index 0} {$index < [llength $temps]} {incr index} {
-            lappend names point_${index}_$column
+# Requested temperatures in sweep order: 27 C and below, then above
+proc ngspice::temperature_halves {temps} {
+    set down {}
+    set up {}
+    foreach temp $temps {
+        if {![string is integer -strict $temp] || $temp < -55 || $temp > 150} {
+            error "temperature $temp is not a whole degree from -55 to 150 C"
         }
-        lappend columns [measure::values $output $names]
+        if {$temp <= 27} {
+            lappend down $temp
+        } else {
+            lappend up $temp
+        }
     }
-    return $columns
+    return [list -1 $down 1 $up]
 }
 
-# Temperature sweep of operating points that retries the points whose operating point failed
-# Each guess is a file of .nodeset lines, tried in order; a point that no guess brings to convergence fails the sweep.
-# setup holds control lines run before the points, such as an alter of a source.
-# Errors of a run are judged by its printed points alone; a point that ngspice settled by its transient fallback is taken as printed.
-proc ngspice::temperature_sweep {name text temps expressions guesses {setup {}}} {
-    set found [dict create]
-    set remaining $temps
-    set attempt 0
-    foreach guess $guesses {
-        if {[llength $remaining] == 0} {
-            break
-        }
-        incr attempt
-        set deck "$text\n.include $guess\n.control\n$setup\n[ngspice::temperature_points $remaining $expressions]\n.endc\n"
-        if {[catch {ngspice::run ${name}_$attempt $deck {{.*}}} output]} {
-            puts "$name: $output"
-            set output ""
-        }
-        # CPU time of each point, and the help its operating points needed
-        # The first call, before any analysis, may print nothing, so the last one for each point is taken
-        set seconds {}
-        foreach {match value} [regexp -all -inline {since last call \(seconds\) = (\S+)} $output] {
-            lappend seconds $value
-        }
-        set seconds [lrange $seconds end-[expr {[llength $remaining] - 1}] end]
-        set stepped [ngspice::stepping [file join [ngspice::setting DIR] ${name}_$attempt.err]]
-        set index 0
-        set missing {}
-        foreach temp $remaining {
-            set values {}
-            for {set column 0} {$column < [llength $expressions]} {incr column} {
-                if {[catch {measure::values $output point_${index}_$column} value]} {
-                    set values {}
-                    break
-                }
-                lappend values $value
-            }
-            set cpu [lindex $seconds $index]
-            if {[llength $values] == 0} {
-                lappend missing $temp
-            } else {
-                dict set found $temp $values
-                puts [format "%s: %g C  %s  %s CPU-s" $name $temp [join $values "  "] [expr {$cpu eq "" ? "?" : $cpu}]]
-            }
-            incr index
-        }
-        if {$stepped ne ""} {
-            puts "$name: [file tail $guess]: $stepped"
-        }
-        if {[llength $missing] > 0} {
-            puts "$name: no operating point at [join $missing {, }] C with [file tail $guess]"
-        }
-        set remaining $missing
-    }
-    if {[llength $remaining] > 0} {
-        error "$name: no operating point at [join $remaining {, }] C with any guess"
+# Columns of such a sweep: one list of values for each expression, in the order of temps
+proc ngspice::temperature_columns {output temps expressions} {
+    set order {}
+    foreach {direction chosen} [ngspice::temperature_halves $temps] {
+        lappend order {*}$chosen
     }
     set columns {}
     for {set column 0} {$column < [llength $expressions]} {incr column} {
         set values {}
         foreach temp $temps {
-            lappend values [lindex [dict get $found $temp] $column]
+            set index [lsearch -exact $order $temp]
+            lappend values [lindex [measure::values $output point_${index}_$column] 0]
         }
         lappend columns $values
+    }
+    return $columns
+}
+
+# Temperature sweep of the whole circuit, from the guess at 27 C
+# guess is a file of .nodeset lines. setup holds control lines run before the sweep, such as an alter of a source.
+# Each point and its share of the sweep's CPU time are printed; operating points that needed gmin or source
+# stepping or the transient fallback are reported, and a point that was not printed fails the sweep.
+proc ngspice::temperature_sweep {name text temps expressions guess {setup {}}} {
+    set deck "$text\n.include $guess\n.control\n$setup\n[ngspice::temperature_points $temps $expressions]\n.endc\n"
+    set output [ngspice::run $name $deck]
+
+    # CPU time of each half, shared among its points
+    # The first call, before any analysis, may print nothing, so the last one of each half is taken
+    set seconds {}
+    foreach {match value} [regexp -all -inline {since last call \(seconds\) = (\S+)} $output] {
+        lappend seconds $value
+    }
+    set halves 0
+    foreach {direction chosen} [ngspice::temperature_halves $temps] {
+        incr halves [expr {[llength $chosen] > 0}]
+    }
+    set seconds [lrange $seconds end-[expr {$halves - 1}] end]
+    set shares {}
+    set half 0
+    foreach {direction chosen} [ngspice::temperature_halves $temps] {
+        if {[llength $chosen] == 0} {
+            continue
+        }
+        set cpu [lindex $seconds $half]
+        foreach temp $chosen {
+            dict set shares $temp [expr {$cpu eq "" ? "?" : [format %.2f [expr {$cpu / [llength $chosen]}]]}]
+        }
+        incr half
+    }
+    set columns [ngspice::temperature_columns $output $temps $expressions]
+    set index 0
+    foreach temp $temps {
+        set values {}
+        foreach column $columns {
+            lappend values [lindex $column $index]
+        }
+        puts [format "%s: %g C  %s  %s CPU-s" $name $temp [join $values "  "] [dict get $shares $temp]]
+        incr index
+    }
+    set stepped [ngspice::stepping [file join [ngspice::setting DIR] $name.err]]
+    if {$stepped ne ""} {
+        puts "$name: not by Newton alone: $stepped"
     }
     return $columns
 }

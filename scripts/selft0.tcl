@@ -20,10 +20,18 @@ set channel [open $source]
 set lines [split [read $channel] \n]
 close $channel
 
-# Each npn13G2 instance gets selft=0
+# Each npn13G2 instance gets selft=0; shorted dummies are left out
+# A dummy with every terminal on one net carries no current and no charge, and the kit's VBIC model
+# stops Newton's first operating point on an npn13G2 that is off.
 set count 0
+set dropped 0
 set result {}
 foreach line $lines {
+    if {[regexp -nocase {^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+npn13g2(\s|$)} $line -> c b e s]
+            && $c eq $b && $b eq $e && $e eq $s} {
+        incr dropped
+        continue
+    }
     if {[regexp -nocase {^x\S*\s.*\snpn13g2(\s|$)} $line]} {
         if {[regexp -nocase {\sselft\s*=} $line]} {
             error "selft0: an instance already sets selft: $line"
@@ -33,12 +41,12 @@ foreach line $lines {
     }
     lappend result $line
 }
-if {$count != 64} {
-    error "selft0: $count npn13G2 instances found, 64 expected"
+if {$count != 36 || $dropped != 28} {
+    error "selft0: $count npn13G2 instances and $dropped shorted dummies found, 36 and 28 expected"
 }
 file mkdir [file dirname $target]
 set channel [open $target w]
-puts $channel "* $cell extracted by Magic through signoff, with selft=0 added by scripts/selft0.tcl"
+puts $channel "* $cell extracted by Magic through signoff, with selft=0 added and shorted dummies left out by scripts/selft0.tcl"
 puts $channel [join $result \n]
 close $channel
-puts "selft0: wrote $target with $count instances at selft=0"
+puts "selft0: wrote $target with $count instances at selft=0, $dropped shorted dummies left out"

@@ -40,18 +40,25 @@ test temperature-missing "a sweep whose points were not all printed fails" -body
     ngspice::temperature_columns [ngspice::run resistor $deck] {27 50} {v(a)}
 } -returnCodes error -match glob -result "*no value for point_1_0"
 
-test sweep-retry "points that fail with the first guess are taken from the second" -body {
-    set first [makeFile ".nodeset v(a)=" first_guess.spice]
-    set second [makeFile ".nodeset v(a)=1" second_guess.spice]
+test sweep-known "a sweep out from 27 C gives the resistor's known voltages in the order asked" -body {
+    set guess [makeFile ".nodeset v(a)=1" sweep_guess.spice]
     set deck "resistor\nI1 0 a 1m\nR1 a 0 1k tc1=1e-3"
-    set columns [ngspice::temperature_sweep retry $deck {-40 105} {v(a)} [list $first $second]]
-    format %.3f [lindex $columns 0 1]
-} -result 1.078
+    set columns [ngspice::temperature_sweep known $deck {105 -40 30} {v(a)} $guess]
+    set values {}
+    foreach value [lindex $columns 0] {
+        lappend values [format %.3f $value]
+    }
+    set values
+} -result {1.078 0.933 1.003}
 
-test sweep-never "a point that no guess brings to convergence fails the sweep" -body {
+test sweep-never "a sweep that prints no value fails" -body {
     set only [makeFile "* no guess" only_guess.spice]
-    ngspice::temperature_sweep never "never\nV1 a 0 1\nR1 a 0 1k" {27} {v(nosuchnode)} [list $only]
-} -returnCodes error -match glob -result "*no operating point at 27 C with any guess"
+    ngspice::temperature_sweep never "never\nV1 a 0 1\nR1 a 0 1k" {27} {v(nosuchnode)} $only
+} -returnCodes error -match regexp -result {ngspice|no value}
+
+test sweep-grid "a temperature off the 1 C grid fails" -body {
+    ngspice::temperature_points {27 30.5} {v(a)}
+} -returnCodes error -match glob -result "*not a whole degree*"
 
 test run-setting "a run outside signoff fails" -body {
     unset ::env(SIGNOFF_DIR)

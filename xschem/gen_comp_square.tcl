@@ -56,6 +56,13 @@ schematic::device pmos MPK1 {vdda bq k7 vdda 0.3u 100u} "dlim: fed from above, s
 schematic::device pmos MPK2 {k7 bq k8 vdda 0.3u 100u} "three in series"
 schematic::device pmos MPK3 {k8 bq dlim vdda 0.3u 100u} "three in series"
 
+# Clamp on dlim
+# Below the breakpoint the bleed alone holds dlim, which then rose to the supply through about 100 Gohm,
+# so Newton had to cross 3 V in one step at the breakpoint. Two diodes hold it near 1 V on the same 2 nA.
+schematic::heading "dlim clamp"
+schematic::device nmos MNC1 {dlim dlim c1 vss 1u 20u} "takes the bleed while the output is off"
+schematic::device nmos MNC2 {c1 c1 vss vss 1u 20u} "second diode: off at the 0.3 V of a working output"
+
 # Wire loads
 schematic::heading "wire loads"
 foreach {name net value} {CW1 top 5f CW2 a 5f CW3 z 5f CW4 s 10f CW5 og 5f CW6 bq 5f CW7 dlim 5f CW8 vtop 20f CW9 ipl 10f CW10 iref_sq 10f} {

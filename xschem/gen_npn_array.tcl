@@ -25,12 +25,10 @@ for {set unit 1} {$unit <= 32} {incr unit} {
     schematic::npn QB$unit [expr {200 + $column * 200}] [expr {-200 + $row * 150}] qb vss vss
 }
 
-# Dummy ring, all terminals on vss
-schematic::text 0 440 "QD: 28 dummies of the 8 x 8 ring, every terminal on vss"
-for {set unit 1} {$unit <= 28} {incr unit} {
-    set column [expr {($unit - 1) % 8}]
-    set row [expr {($unit - 1) / 8}]
-    schematic::npn QD$unit [expr {200 + $column * 200}] [expr {550 + $row * 150}] vss vss vss
-}
+# Dummy ring: drawn only
+# The 28 dummies of the 8 x 8 ring have every terminal on vss, so they carry no current and no charge.
+# LVS drops such shorted dummies, and the kit's VBIC model stops Newton's first operating point on an
+# npn13G2 that is off, so the schematic leaves them out.
+schematic::text 0 440 "QD: 28 dummies of the 8 x 8 ring are drawn only (every terminal on vss)"
 
 schematic::write [file join [file dirname [info script]] npn_array.sch]

@@ -8,6 +8,7 @@ schematic::grid 4
 schematic::text -400 -500 "level-sensitive start-up, about 75 nA once released"
 schematic::text -400 -440 "While vref is below 0.64 to 1.01 V, det is high: act high, MPINJ feeds vref, and pg is held at a replica of the output device at a few uA."
 schematic::text -400 -410 "It is not a latch, so a reference that falls into its 0.5 V wrong state is started again. MNH and MNH2 add hysteresis once released."
+schematic::text -400 -380 "MPOK holds it active while vdda is less than about a PMOS threshold above vref, where the amplifier has no headroom."
 
 # Ports
 schematic::port iopin vdda -200
@@ -17,13 +18,19 @@ schematic::port opin pg -50
 schematic::port opin act 0
 
 # Vref sense against a weak pull-up
-schematic::device nmos MNS {det vref vss vss 0.5u 20u} "vref sense: trips at 0.64-1.01 V, above the 0.5 V wrong state"
-schematic::device nmos MNH {det detb hys vss 0.5u 20u} "hysteresis: a second sense once released"
+schematic::device nmos MNS {dn vref vss vss 0.5u 20u} "vref sense: trips at 0.64-1.01 V, above the 0.5 V wrong state"
+schematic::device nmos MNH {dn detb hys vss 0.5u 20u} "hysteresis: a second sense once released"
 schematic::device nmos MNH2 {hys vref vss vss 0.5u 20u} "hysteresis: re-engages about 30 mV lower"
 schematic::device pmos MPU1 {vdda vss pu1 vdda 0.3u 100u} "pull-up: four long in series, 34-107 nA"
 schematic::device pmos MPU2 {pu1 vss pu2 vdda 0.3u 100u} "pull-up"
 schematic::device pmos MPU3 {pu2 vss pu3 vdda 0.3u 100u} "pull-up"
 schematic::device pmos MPU4 {pu3 vss det vdda 0.3u 100u} "pull-up"
+
+# Supply sense: start-up held active while vdda is less than a PMOS threshold above vref
+# Below that the amplifier's stack has no headroom, drives pg to its bottom, and vref overshoots on the return.
+schematic::device pmos MPOK {vdda vref ok vdda 1u 4u} "vdda sense: on once vdda is about a threshold above vref"
+schematic::device nmos MNOKL {ok vdda vss vss 0.5u 100u} "weak pull-down of ok"
+schematic::device nmos MNOK {det ok dn vss 2u 1u} "vref sense counts only while ok is high"
 schematic::device pmos MPI1 {vdda det detb vdda 2u 1u} "inverter"
 schematic::device nmos MNI1 {detb det vss vss 1u 1u} "inverter"
 

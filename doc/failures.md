@@ -18,6 +18,12 @@ With the input pair's body on VDDA, the supply rejection at 10 kHz fell to 36 dB
 
 From a 10 us supply ramp, vref rose to 1.5 to 3.4 V for 5 to 10 us before it settled (worst at ss, -40 C, 3.6 V), although it settled to 0.1% within 50 us. The bias node of the error amplifier carries about 9 pF of gate load from its long devices and charges only from the 1 uA PTAT bias, so the tail and the load mirror stay off for about 10 us. The start-up circuit releases during the ramp with the output device driven harder than its final state, and the core's 40 kohm incremental load turns 1.5 uA of excess current into 60 mV. Tried so far: a larger bias current while start-up is active (2.1 to 2.6 V peak), a weaker pull-down (2.16 V), and a replica clamp on the output device (1.36 V, but it never released at ff, 105 C, 2.5 V). A fourth attempt fed vref from a small PMOS while start-up was active and left pg alone: the peak fell to 1.21 V, but the amplifier then had to slew pg down by about 1 V through the 15 pF compensation capacitor from a small input error, and vref settled only after 74 us at ss, -40 C, 3.6 V. The fifth, now built, keeps that feed and holds pg at a diode-connected replica of the output device (11/2 um, biased at 1.5 to 4 uA) while start-up is active, so the output device starts near its final current, and adds hysteresis to the detector. A replica of 16/2 um locked up at ff, 105 C, 2.5 V with vref hovering at the trip point, because the replica held pg whenever the detector was active; 11/2 um and 8/2 um did not. In a scratch run of the whole circuit the peak is 1.205 to 1.36 V (worst at ss, -40 C, 3.6 V) and vref settles in 26 to 38 us. The row startup_overshoot (1.26 V) stays open at ss, -40 C, 3.6 V.
 
+The smaller power-up capacitor (40 fF, so the supply ramp no longer holds det high) brought the peak on the extracted core to 1.208 V at ss, -40 C, at both 2.5 and 3.6 V, and to 1.208 to 1.211 V at ff, 105 C, within the 1.26 V row. Two bias kicks for the amplifier were then tried, each a PMOS from vdda into the amplifier's bias input with its gate on detb. A 1/10 um device (about 10 uA) charged the bias node during the ramp but overbiased it, and its decay over 5 us after the release gave 1.276 V at ss, -40 C, 3.6 V. A 0.5/40 um device (about 1 uA) gave 1.214 V with the detector toggling four times, and no gain at ff, 105 C, 2.5 V, where the PTAT generator's own start sets the 38 us. Neither is kept.
+
+## Supply-dip overshoot
+
+A 20 us dip of VDDA to 1.6 V at ff, 105 C, 2.5 V left vref at 1.38 V during the dip and 1.42 V after the return (1.26 V allowed). At 1.6 V the amplifier's folded cascode has no headroom: its load side starves, the cascode of the folding branch holds pg at its bottom (about 0.75 V), and the output device runs the core above its balance; the return lifts pg with VDDA through the compensation capacitor, so the excess drive lasts until the amplifier slews pg. The start-up circuit now also stays active while VDDA is less than about a PMOS threshold above vref (MPOK against a weak pull-down, in series with the vref sense), so pg is held at the output device's replica during the dip and released near its final value. The same dip then peaks at 1.214 V after the return and settles in 8.7 us.
+
 ## Supply rejection through the ladder switches
 
 The whole circuit gave 40.0 dB at 10 kHz at slow_cold, although the amplifier alone gave 63 dB. Supplying each cell from its own source showed the path: the conducting ladder switches have their gates at VDDA and couple its ripple into node B (about 11.8 kohm) much more than the dummy pair couples into node A (about 4.6 kohm), and the loop turns the difference into an error that rises 20 dB a decade. The bias ripple from ptat_gen, first suspected, gave only -74 dB at vref. An RC filter on the decoder supply reached 55 to 57 dB but lost the operating point at slow_cold through its 16 Mohm node. The fix is a balancing capacitor on node A, four switch NMOS with their gates on VDDA, which gives 63 to 66 dB at the three corners. It cancels two couplings, so in layout it must sit beside the switches.
@@ -48,7 +54,7 @@ The first start-up circuit was a latch, set at power-up and released for good on
 
 ## Trim sweep as one DC sweep
 
-A DC sweep of the trim code did not converge past the first step, because each code change flips latches in the level shifters. The sweep takes a fresh operating point at each code instead, which costs about 6 s a code.
+A DC sweep of the trim code did not converge past the first step, because each code change flips latches in the level shifters. The sweep takes a fresh operating point at each code instead, which costs about 6 s a code. With the guess following the code (see Operating points still need gmin stepping), a code costs about 4.5 s including the reset, none by gmin stepping at ff, 27 C.
 
 ## Operating points that fail at single temperatures
 
@@ -56,7 +62,7 @@ Temperature sweeps of the whole circuit as one DC sweep stalled for over ten min
 
 ## Late logic supply with mismatch
 
-In the CI run of commit 165e59a, 8 of the 20 mismatch samples of the late-VDDD start-up (tt, 2.5 V, logic supply 20 us late) stopped with 'timestep too small' at about 7 us, at the core's npn pair, while the corner runs and the other 12 samples settled in 35 to 37 us. The cause is not found yet; the row vddd_late_mismatch is on the pending list.
+In the CI run of commit 165e59a, 8 of the 20 mismatch samples of the late-VDDD start-up (tt, 2.5 V, logic supply 20 us late) stopped with 'timestep too small' at about 7 us, at the core's npn pair, while the corner runs and the other 12 samples settled in 35 to 37 us. The cause was the level shifters' VDDD-absent detector, which did not hold the default code during the VDDA ramp: vddd_low started at 0 V with only its 0.3/200 um pull-up, so force stayed off and the eight latches, which have no pull-down while VDDD is 0, sat between the rails until all eight detectors tripped together at about 7 us (VDDA near 1.77 V) and forced latches, decoders and ladder switches in one step while the core was starting, where Newton failed at the npn pair. The 150 fF capacitors added in commit 2c13ccd (vddd_low to VDDA, vddd_ok to ground) hold the default from the start of the ramp, and all 20 samples now settle in 35.5 to 36.8 us. Taking the two capacitors out of the current circuit brings the failure back in 4 of the 20 samples, at 7.06 to 7.08 us at the same npn.
 
 ## Nodes that float at cold
 
@@ -65,3 +71,11 @@ At slow_cold the whole-circuit operating point went through dynamic gmin steppin
 ## Operating points still need gmin stepping
 
 With every node defined, Newton alone still fails from the short guess at every corner, and even from a full guess of every node printed to seven digits it converges at some temperatures and not at others (at tt: -40, 0, 15 and 40 C converge, 27, 60, 80 and 105 C do not). A DC temperature sweep fails at its second point even with 0.2 K steps, with the transient fallback reporting trouble at the core's npn QA1, and KLU refuses the nodesets. Two findings point at the devices rather than at the circuit: the kit's OSDI resistor and MOS models report node voltages beyond their vmax during the Newton steps (they have no junction limiting), and with the 28 dummy npn13G2 of the array left out, Newton converges from the full guess at 27, 60 and 80 C where it failed with them. A dummy with every terminal on vss carries no current, so the dummies are electrically idle, but they are kept in the schematic and the layout, as drawn. Every sweep therefore still lets ngspice step gmin where Newton fails, and now prints, for each run, how many operating points needed it, and the CPU-seconds of each point.
+
+Cause and fix, found by solving one op at a time with the fallbacks reported:
+
+- **Dummy npn13G2.** A one-transistor deck shows it: an npn13G2 with every terminal on one node needs gmin stepping, and so does one with its base-emitter junction reverse-biased; one that conducts does not. Setting the model's reverse Early voltage (VER = 5.3 V) to zero in a scratch copy of the model makes the lone dummy converge by Newton, so the kit's VBIC model loses Newton wherever a base-emitter junction sits at or below zero. The 28 dummies of the array carried the transient fallback, with its 'singular matrix' at a dummy's emitter. LVS drops shorted dummies, so the schematic and the extracted netlist of the whole circuit (scripts/selft0.tcl) now leave them out; the layout keeps them. From the full guess at 27 C, tt then converged by Newton in 2.8 s, where it had fallen into the transient operating point.
+- **The squarer's dlim node.** Between 79 and 80 C at tt, dlim fell from 3.2 V to 0.31 V in one step: below the breakpoint only its 2 nA feed held it, through about 100 Gohm, and a DC temperature sweep needed gmin stepping there even with 1 C steps. Two diodes from dlim to ground (1/20 um each) now take the feed while the output is off and hold dlim near 1.1 V; they are off at the 0.3 V of a working output, so vtop never carries their current. A DC temperature sweep in 1 C steps from 27 C then reaches -40 and 105 C at all three corners by Newton alone.
+- **A guess for one corner and one code.** A guess of every node at tt, 27 C and code 64 left Newton short at other corners (101 CPU-s of gmin stepping at slow_cold, -40 C) and at other codes, where the level-shifter latches and decoders sit the other way (8.9 s of gmin stepping for code 65 at tt). With the node voltages of the right corner and code as the guess, Newton converges in 1.5 to 3.7 s. scripts/guess.tcl now writes every net as a line in temperature for each corner, picked by the logic supply that marks the corner, plus a straight line in the code, and every logic node as a mask over the bits of the code. Decks that change the code or the supply do it by alterparam and reset, and decks that solve away from 27 C set the guess's temperature from $temp.
+
+The main job went from 13 minutes to 38 s (1.15 CPU-s a point at most, no point stepped), and line, psrr and loop_core at slow_cold now converge by Newton in 12 to 27 s a run. Still open: single operating points at ff, 105 C need dynamic gmin stepping (13 CPU-s) even from the exact solution as guess, with ngspice reporting a NaN on vdda during the stepping, which fits the same VBIC behaviour; and at ff the guess's straight line in the code misses codes near 0 and 127 by enough to need gmin stepping at 105 C. The sweeps report such points.
