@@ -10,9 +10,10 @@ GDS := $(DRAWN:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 MISMATCH_CORES ?= 8
+CROSSINGS_CORES ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout extracted budgets rules mismatch pictures schematics guess main test signoff check clean npn selft
+.PHONY: all netlists layout extracted budgets rules mismatch pictures schematics guess main test signoff check clean npn selft crossings breakpoint_skew
 
 all: netlists layout main
 
@@ -85,6 +86,12 @@ pictures: layout
 # Records too long for CI, with their results in doc/
 mismatch: netlists layout extracted
 	tclsh scripts/mismatch.tcl $(MISMATCH_CORES)
+
+crossings: netlists
+	tclsh scripts/crossings.tcl $(CROSSINGS_CORES)
+
+breakpoint_skew: netlists
+	tclsh scripts/breakpoint_skew.tcl
 
 # Project tests
 test:

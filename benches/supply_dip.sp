@@ -10,10 +10,10 @@ Vtest test_source 0 0
 * Supply: 10 us ramp, then three dips with 1 us edges, each 20 us long and 60 us apart.
 * The shallow dip to 1.6 V leaves the amplifier's stack without headroom, which the
 * start-up's supply sense catches while vref is still above its trip; the deep dip
-* to 0.6 V also lets vref fall below the trip. The mild dip to 2.2 V stays above the
+* to 0.6 V also lets vref fall below the trip. The mild dip to 2.4 V stays above the
 * start-up's supply threshold (vref plus a PMOS threshold), so the loop alone recovers.
 Vsupply supply 0 pwl(0 0 10u {vdd} 60u {vdd} 61u 1.6 81u 1.6 82u {vdd}
-+ 142u {vdd} 143u 0.6 163u 0.6 164u {vdd} 224u {vdd} 225u 2.2 245u 2.2 246u {vdd} 306u {vdd})
++ 142u {vdd} 143u 0.6 163u 0.6 164u {vdd} 224u {vdd} 225u 2.4 245u 2.4 246u {vdd} 306u {vdd})
 
 .tran 20n 306u 0 100n uic
 

@@ -5,13 +5,30 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set config benches/crossings.toml
 
-# I_REF share of the comp_sub mirror
-# 0.95 moves the breakpoint from about 60 C to about 45 C, since 4 I_PTAT rises in proportion to absolute temperature.
-set share 0.95
-if {[llength $argv] > 0} {
-    set share [lindex $argv 0]
+# I_REF share of the comp_sub mirror, then an optional --out folder
+# At slow_cold, 0.94 moves the breakpoint from 63.8 C to 44.2 C and 0.95 to 47.5 C, since 4 I_PTAT rises in
+# proportion to absolute temperature.
+set share 0.94
+set arguments $argv
+if {[llength $arguments] > 0} {
+    set arguments [lassign $arguments share]
 }
 set folder build/crossings/skew_$share
+if {[lindex $arguments 0] eq "--out"} {
+    set folder [lindex $arguments 1]
+}
+if {![string is double -strict $share] || $share <= 0 || $share > 2} {
+    puts stderr "breakpoint_skew: '$share' is not a share of I_REF"
+    exit 2
+}
+
+# Commit of the run, read before it starts
+set commit [string trim [exec git rev-parse --short HEAD]]
+if {[exec git status --porcelain --untracked-files=no] ne ""} {
+    append commit " with uncommitted changes"
+}
+set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+puts "breakpoint_skew: commit $commit, $date"
 
 # Copy the leaf netlists
 file delete -force $folder
@@ -67,6 +84,31 @@ foreach name {breakpoint_c lift_105_mv tc_ppm code} {
 set tc [dict get $figures tc_ppm]
 puts [format "breakpoint_skew: breakpoint %.1f C, trim code %d, TC after trim %.2f ppm/C against 15 ppm/C: %s" \
     [dict get $figures breakpoint_c] [dict get $figures code] $tc [expr {$tc <= 15 ? "met" : "missed"}]]
-if {$failed} {
+
+# Largest departure from 1.2 V over the trimmed sweep
+# The trim bench prints each point of its sweep as "sweep: TEMP C  VREF  CPU CPU-s".
+set channel [open $folder/run/spec/trim/slow_cold/command.log]
+set text [read $channel]
+close $channel
+set departure 0
+set worst {}
+set points 0
+foreach {match temp volt} [regexp -all -line -inline {^sweep: (\S+) C  (\S+)  } $text] {
+    incr points
+    if {abs($volt - 1.2) >= $departure} {
+        set departure [expr {abs($volt - 1.2)}]
+        set worst [list $temp $volt]
+    }
+}
+if {$points < 30} {
+    puts stderr "breakpoint_skew: $points points of the trimmed sweep in the trim log, not 30"
+    exit 1
+}
+puts [format "breakpoint_skew: largest departure from 1.2 V %.3f mV (%.5f V at %g C) over %d points" \
+    [expr {$departure * 1e3}] [lindex $worst 1] [lindex $worst 0] $points]
+
+# Verdict on the temperature coefficient alone
+# signoff also exits non-zero when the skew pushes comp_lift past its bar, which is expected here and printed above.
+if {$tc > 15} {
     exit 1
 }

@@ -85,9 +85,10 @@ proc ngspice::stepping {path} {
     return "operating points reached [join $words {, }]"
 }
 
-# Control lines for a temperature sweep: DC sweeps in 1 C steps out from 27 C
+# Control lines for a temperature sweep: DC sweeps out from 27 C, in 1 C steps down and 0.5 C steps up
 # Each point starts from the one before, so only the 27 C point starts from the guess. The curvature
-# chain turns on within a few kelvin, which a 5 C step did not cross by Newton alone.
+# chain turns on within about 2 K, which a 5 C step, and at ff on the extracted core a 1 C step, did not
+# cross by Newton alone; there gmin stepping then found the unstable balance of the start-up's detector.
 proc ngspice::temperature_points {temps expressions} {
     set lines [list "rusage cputime"]
     set index 0
@@ -100,12 +101,13 @@ proc ngspice::temperature_points {temps expressions} {
         if {$end == 27} {
             set end 26
         }
-        lappend lines "dc temp 27 [expr {$end + 0.01 * $direction}] $direction"
+        set step [expr {$direction > 0 ? 0.5 : 1}]
+        lappend lines "dc temp 27 [expr {$end + 0.01 * $direction}] [expr {$step * $direction}]"
         set names {}
         foreach temp $chosen {
             set column 0
             foreach expression $expressions {
-                lappend lines "let point_${index}_$column = ($expression)\[[expr {abs($temp - 27)}]\]"
+                lappend lines "let point_${index}_$column = ($expression)\[[expr {int(round(abs($temp - 27) / $step))}]\]"
                 lappend names point_${index}_$column
                 incr column
             }
