@@ -49,12 +49,12 @@ First review
      - A breakpoint budget of 40 to 70 C lost the stretch TC, each 1% of mirror error moving it about 3 K.
      - high
      - Breakpoint 50 to 70 C, cascoded mirrors.
-     - Bench comp at the three corners: breakpoint 59.5 to 63.8 C, correction at 105 C 1.6 to 1.9 mV. Block runs of the chain gave 60.7 to 62.0 C over the corners at 2.5 and 3.6 V. The run with the comp_sub ratio skewed to a 45 C breakpoint has not been made and is on the pending list.
+     - Bench comp at the three corners: breakpoint 59.5 to 63.8 C, correction at 105 C 1.6 to 1.9 mV. At the crossings (doc/crossings.md) it turns on at 62.6 C at ss, -40 C, 3.6 V and at 60.7 C at ff, 105 C, 2.5 V. ``make breakpoint_skew`` (scripts/breakpoint_skew.tcl, slow_cold, schematic, commit dc688f7 with the record scripts uncommitted): with comp_sub's I_REF mirror (XMNR3, XMNR4) at 0.94 of I_REF, the rectified current turns on at 44.2 C instead of 63.8 C. The tester's search still picks code 56, and TC after trim is 10.5 ppm/C, against 7.4 ppm/C unskewed and the specification's 15 ppm/C. The trimmed output stays within 1.32 mV of 1.2 V from -40 to 105 C, largest at 105 C (0.87 mV at 80 C unskewed). The correction at 105 C grows to 2.56 mV, past the 2.5 mV of row comp_lift. A share of 0.95 gave 47.5 C, 9.9 ppm/C and 1.21 mV. The run on the extracted core has not been made.
    * - 8
      - I_COMP multiplies ptat_gen's mismatch about 15 times at 105 C.
      - medium
      - 8 : 64 pair in ptat_gen.
-     - Block run over 20 mismatch samples: I_PTAT sigma 2.34%, above the 1.8% planned (doc/failures.md). The TC record over mismatch is on the pending list.
+     - Block run over 20 mismatch samples: I_PTAT sigma 2.34%, above the 1.8% planned (doc/failures.md). ``make mismatch`` (doc/mismatch.md, commit 40a596d, tt, extracted core, 30 samples): I_COMP at 105 C spreads with a sigma of 24.4 nA about 100.7 nA (29 to 138 nA), yet TC after trim correlates with it only weakly (r = -0.22 over the 30 samples; -0.18 with the error before trim). TC after trim has a mean of 8.34 ppm/C, a sigma of 2.66 ppm/C and a worst of 15.46 ppm/C (sample 15; 29 of 30 within 15 ppm/C). The worst samples (13 and 15) show a tilt, not a bow, over temperature, which a trim at one temperature leaves wherever the error at 27 C is not proportional to absolute temperature, such as a ratio error of the divider; so the 16 : 128 pair, which would narrow I_COMP, was not built. The tail above 15 ppm/C is on the pending list.
    * - 9
      - With VDDA up and VDDD absent or late, the level shifters latched any code and could latch test mode.
      - high

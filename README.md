@@ -31,9 +31,21 @@ Leaf cells are xschem schematics under `xschem/`, most of them typed out by a ge
 | trim6 to trim0 | input | VDDD | trim code, reset value 64 |
 | test_en | input | VDDD | test mode: curvature current off, V_PTAT on atest |
 
+## Drawn core
+
+The core is drawn in Magic by one short Tcl script a cell (`layout/*.tcl`); `make layout` writes the GDS under `build/gds/`. Each drawn cell has a configuration of kind analog (`signoff/npn_array.toml`, `signoff/core_res.toml`, `signoff/error_amp.toml`) with DRC, LVS, extraction and one row on the cell alone.
+
+| Cell | Layout | Floorplan and matching | Own row |
+| --- | --- | --- | --- |
+| npn_array | ![npn_array](doc/img/npn_array.png) | 8 x 8 grid of the kit's npn13G2: 4 : 32 common centroid, ring of 28 shorted dummies | ideality of the 1 : 8 pair at 5 uA a branch |
+| core_res | ![core_res](doc/img/core_res.png) | interleaved rppd units of R1, R2a, R2b, Rt and Rb with end dummies | R2b/R2a, R2b/R1 and Rt/Rb against their unit counts, with wiring |
+| error_amp | ![error_amp](doc/img/error_amp.png) | common-centroid input quad with dummies, interdigitated folding and load pairs | open-loop DC gain at the three corners |
+
+Every bench of the whole circuit runs on the extracted netlists of these three cells and on the schematics of the others. npn_array enters through the project's own extraction (`scripts/selft0.tcl`): Magic's extraction keeps only the size of each npn13G2, so it carries selft=0 back in as the schematic has it, and it leaves out the 28 shorted dummies, which LVS drops as well. `make budgets` checks the plan's wiring budgets on the extracted netlists and `make rules` measures the kit's LU.b and wide-metal spacing rules on each drawn cell.
+
 ## Results
 
-Every figure below comes from a simulation of the schematics (estimated wire loads, no layout yet) at the corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 2.5 V, -40 C) and fast_hot (ff, 3.6 V, 105 C). Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
+Every figure below comes from `signoff run signoff/arkgap.toml` at the corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 2.5 V, -40 C) and fast_hot (ff, 3.6 V, 105 C), with the drawn core extracted (npn_array, core_res, error_amp) and the other cells as schematics; signoff's status words "on the schematic" refer to those other cells. Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
 
 <!-- results: written by scripts/results.tcl -->
 From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of commit 165e59a on 2026-12-24. That run ended SIGNOFF FAIL only because vddd_late_mismatch was not yet on the pending list, where it now stands; the trim and comp benches have had a 60-minute limit since.
@@ -83,18 +95,32 @@ From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of c
 
 ## Use
 
-You need ngspice, xschem, Tcl, make and the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+You need ngspice, xschem, Magic, KLayout with its Python module, netgen, Tcl, make and the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every row of the specification and every drawn cell. It is a required tool: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
 | Command | What it does |
 | --- | --- |
-| `make` | netlists every leaf cell and runs the main job: vref at the reset code at typical, over -40 to 105 C |
-| `make check` | the project's tests, then `signoff run` on each configuration in `signoff/` |
+| `make` | netlists every leaf cell, draws the core and runs the main job: vref at the reset code at typical, over -40 to 105 C |
+| `make check` | the project's tests, the kit-rule measure, the wiring budgets, then `signoff run` on each configuration in `signoff/` |
+| `make layout`, `make extracted` | the drawn core's GDS, and npn_array's own extraction with selft=0 |
+| `make budgets`, `make rules` | wiring budgets on the extracted netlists; LU.b and wide-metal spacing on each drawn cell |
+| `make pictures` | the layout pictures in `doc/img/` |
+| `make guess` | types out the operating-point guess of the benches (`benches/guess_full.spice`, `benches/guess_split.spice`) |
 | `make schematics` | types out the generated schematics again |
+| `make mismatch` | the 30-sample record of TC after trim, written to `doc/mismatch.md` (outside CI) |
+| `make crossings`, `make breakpoint_skew` | the corner crossings (`doc/crossings.md`) and the early-breakpoint trim of the design review (outside CI) |
 | `make npn`, `make selft` | block runs recorded in the design review |
 
-`.ci/run` installs what CI needs, runs `make` and `make check`, and prints `signoff/pending`.
+`.ci/run` installs what CI needs (Debian's tcl, tcllib and make, and the klayout module where the Python lacks it), builds the netlists and the drawn core, runs the main job on one core beside `make check`, and prints `signoff/pending`. It passes with an empty HOME.
+
+### Operating points and benchmark
+
+Whole-circuit operating points converge by Newton from a guess that `scripts/guess.tcl` writes for every net: a line in temperature for each corner, picked by the logic supply that marks the corner, and a line in the trim code, with every logic node following the code's bits. Temperature sweeps are DC sweeps out from 27 C, so each point starts from the one before. The main job and the trim bench print each point with its CPU-seconds, and each sweep reports any operating point that needed gmin stepping. doc/failures.md gives the causes that were found and what is still open.
+
+<!-- benchmark -->
 
 ## Documents
 
 - `doc/design_review.rst`: the findings of the design reviews, with the run that covers each.
 - `doc/failures.md`: design failures met on the way, with cause and fix.
+- `doc/crossings.md`: each block's shortest bench at the corner crossings.
+- `doc/mismatch.md`: TC after trim over 30 mismatch samples.

@@ -79,3 +79,19 @@ Cause and fix, found by solving one op at a time with the fallbacks reported:
 - **A guess for one corner and one code.** A guess of every node at tt, 27 C and code 64 left Newton short at other corners (101 CPU-s of gmin stepping at slow_cold, -40 C) and at other codes, where the level-shifter latches and decoders sit the other way (8.9 s of gmin stepping for code 65 at tt). With the node voltages of the right corner and code as the guess, Newton converges in 1.5 to 3.7 s. scripts/guess.tcl now writes every net as a line in temperature for each corner, picked by the logic supply that marks the corner, plus a straight line in the code, and every logic node as a mask over the bits of the code. Decks that change the code or the supply do it by alterparam and reset, and decks that solve away from 27 C set the guess's temperature from $temp.
 
 The main job went from 13 minutes to 38 s (1.15 CPU-s a point at most, no point stepped), and line, psrr and loop_core at slow_cold now converge by Newton in 12 to 27 s a run. Still open: single operating points at ff, 105 C need dynamic gmin stepping (13 CPU-s) even from the exact solution as guess, with ngspice reporting a NaN on vdda during the stepping, which fits the same VBIC behaviour; and at ff the guess's straight line in the code misses codes near 0 and 127 by enough to need gmin stepping at 105 C. The sweeps report such points.
+
+## Trim codes by operating points at sf
+
+At sf and 2.5 V, the crossings' first trim-code check took an operating point at each code from the starting guess, and codes 7 and 63 failed through gmin stepping, source stepping and the transient operating point. The crossing bench now steps the code within one transient, which also exercises the level shifters as on the chip; code 0 returns to within 0.02 mV after code 127.
+
+## Supply rejection at the fast, hot, low-supply crossing
+
+At ff, 105 C and VDDA 2.5 V (the fast corner at the low supply end) the schematic gave 37.5 dB at 10 kHz and 37.8 dB at 1 kHz against 40 dB, so the path is at DC. The error amplifier's load mirror (4/40 um hv PMOS) needs 1.41 V of source-gate voltage there, which leaves the diode-side NMOS cascode 0.07 V; the folding node f1 then follows VDDA at -8 dB and the DC gain falls from 86 to 73.5 dB. Scratch runs with the mirror at 8/40 um gave 64.0 dB and at 12/40 um 64.6 dB; a lower cascode bias alone gave 47.6 dB. The row psrr_supply_ends now holds supply rejection at both supply ends of every corner.
+
+## Temperature sweep into the detector's balance
+
+At ff, 105 C on the extracted core, the trim bench's DC temperature sweep in 1 C steps needed gmin stepping at 79 C, where the curvature chain turns on within about 2 K, and the stepping landed on a second solution: vref at 0.69 V with the start-up detector's output at 1.49 V, halfway up, where its inverter and hysteresis hold it. That is the unstable balance of a comparator with hysteresis, which a DC solver can find but a circuit does not stay in; the result was 3107 ppm/C. The sweep up from 27 C now takes 0.5 C steps, which crosses the turn-on by Newton alone (largest step between points 25 uV), and the trim bench at ff gives 7.26 ppm/C.
+
+## Start-up pull-up nodes below ground
+
+In the late-VDDD start-up runs, the nodes between the start-up's four long series pull-ups (pu1 to pu3) swing to about -8 V between 2 and 10 us of the supply ramp: the channel charge of the 100 um devices lands on nodes with almost no capacitance. No run failed from it (40 mismatch samples) and the detector's output is right. The nodes carry only p+ diffusions in the n-well on VDDA, so nothing clamps them; whether a drawn node, with its wiring capacitance, swings as far was not simulated.
