@@ -2,14 +2,20 @@
 
 namespace eval netlist {}
 
-# Lines of a netlist with continuations joined and comments dropped
-proc netlist::read {path} {
+# Whole text of a file that must exist
+proc netlist::text {path} {
     if {![file exists $path]} {
         error "netlist: $path is missing"
     }
     set channel [open $path]
     set text [::read $channel]
     close $channel
+    return $text
+}
+
+# Lines of a netlist with continuations joined and comments dropped
+proc netlist::read {path} {
+    set text [netlist::text $path]
     set lines {}
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -103,12 +109,7 @@ proc netlist::capacitance {text net other} {
 
 # Keys of the open-items list
 proc netlist::pending {path} {
-    if {![file exists $path]} {
-        error "netlist: $path is missing"
-    }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
+    set text [netlist::text $path]
     set keys {}
     foreach line [split $text \n] {
         if {[regexp {^([^#\s]\S*)\s} "$line " -> key]} {
