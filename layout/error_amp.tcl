@@ -193,12 +193,14 @@ set pitch 1.0
 set margin 2.0
 set chan_h 16.0   ;# room for up to 13 tracks
 
-# Band 1: bias resistors, folding pair (AB, shared source), cascodes
+# Band 1: bias resistor, folding pair (AB, shared source), load resistor, cascodes.
+# RP sits beside the cascodes: x and pm follow VDDA, and their wiring to quiet nets
+# must match pg's, or the mirror turns the difference into a supply error
 set y1 [expr {$chan_h}]
 band $y1 0 3 [list \
     [list RN rppd [concat w 0.5 l [expr {388.96 / $nseg}] nx $nseg $rs]] \
-    [list RP rppd [concat w 0.5 l [expr {388.96 / $nseg}] nx $nseg $rs]] \
     [list MNF sg13_hv_nmos [concat w 6 l 100 nf 2 $nm]] \
+    [list RP rppd [concat w 0.5 l [expr {388.96 / $nseg}] nx $nseg $rs]] \
     [list MNC1 sg13_hv_nmos [concat w 4 l 2 nf 1 $nm]] \
     [list MNC2 sg13_hv_nmos [concat w 4 l 2 nf 1 $nm]] ]
 puts "error_amp: band 1 placed"
@@ -215,7 +217,7 @@ set y3 [expr {[top_of {MNB MNPB}] + $chan_h}]
 band $y3 0 4 [list \
     [list MPPB sg13_hv_pmos [concat w 2 l 20 nf 1 $nm]] \
     [list MPT sg13_hv_pmos [concat w 8 l 20 nf 1 $nm]] \
-    [list MPL sg13_hv_pmos [concat w 4 l 40 nf 2 $nm]] \
+    [list MPL sg13_hv_pmos [concat w 8 l 40 nf 2 $nm]] \
     [list MPL2 sg13_hv_pmos [concat w 10 l 2 nf 1 $nm]] \
     [list MPR2 sg13_hv_pmos [concat w 10 l 2 nf 1 $nm]] \
     [list MOUT sg13_hv_pmos [concat w 10 l 2 nf 4 $nm]] ]
@@ -240,8 +242,9 @@ mos MNC1 {x f1} ibias vss 1
 mos MNC2 {pg f2} ibias vss 1
 mos MNB {nb vss} nb vss 2 {1}
 mos MNPB {pb vss} nb vss 2 {1}
-mos MPPB {pb vdda} pb vdda 3 {1}
+# MPT first, so the a1 track runs beside pb and not beside cs
 mos MPT {cs vdda} pb vdda 3 {1}
+mos MPPB {pb vdda} pb vdda 3 {1}
 mos MPL {a1 vdda a2} pm vdda 3 {1}
 mos MPL2 {pm a1} x vdda 3
 mos MPR2 {pg a2} x vdda 3
@@ -261,7 +264,8 @@ lappend bands [expr {$topband + $chan_h}]
 set xr -1e9
 foreach d $::devs { set xr [expr {max($xr, [lindex $::bbox($d) 2])}] }
 # vref first, next to the output device; pg last, next to CC
-set nets {vref vss vdda cs nb ibias pb f1 f2 x pm a1 a2 inp inn pg}
+# f1 and f2 between quiet columns, away from the columns that follow VDDA
+set nets {vref vss vdda cs f1 f2 nb ibias pb x pm a1 a2 inp inn pg}
 set colx0 [expr {$xr + 4.0}]
 set i 0
 foreach net $nets { set col($net) [expr {$colx0 + $i * 1.6}]; incr i }
@@ -269,8 +273,11 @@ foreach net $nets { set col($net) [expr {$colx0 + $i * 1.6}]; incr i }
 # Tracks: in each channel the nets of stubs from above take the upper tracks and the
 # nets of gate stubs from below the lower ones, so stubs of the two sides never overlap
 foreach net $nets { set lo($net) 1e9; set hi($net) -1e9 }
+# Channel 4: cs beside the band 3 gates, so neither folding node runs beside pb
+set first(4) {f1 f2}
 for {set ch 1} {$ch <= 5} {incr ch} {
     set used {}
+    if {[info exists first($ch)]} { foreach net $first($ch) { lappend used [list $net down] } }
     foreach side {down up} {
         foreach p $::pins {
             lassign $p net kind x y c

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Operating-point guess: every node of the reference at the three corners, logic nodes by trim code
-# It starts from the short guess of a few nodes, benches/guess.spice; this run may need gmin stepping, the benches may not.
+# It starts from the guess it last wrote, or from the short guess of a few nodes (benches/guess.spice) where there is none;
+# this run may need gmin stepping, the benches may not.
 
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] kit.tcl]
@@ -19,15 +20,26 @@ foreach shift {0 3} {
 }
 
 # Deck of the reference with every node printed at some codes
+# The last written guess is the start where it exists: each point then needs Newton alone or little more.
 proc deck {corner temp codes name} {
     global folder
+    set start [file join $kit::root benches guess_full.spice]
+    set previous [file exists $start]
+    if {!$previous} {
+        set start [file join $kit::root benches guess.spice]
+    }
     set lines [list "arkgap operating points for the guess" {*}[kit::header $corner] ".temp $temp"]
     lappend lines ".include $kit::root/benches/design.spice" ".include $kit::root/benches/fixture.spice" \
         "xdut vdda vddd 0 vref atest trim6 trim5 trim4 trim3 trim2 trim1 trim0 test_en arkgap" \
-        ".include $kit::root/benches/guess.spice" "Vsupply supply 0 {vdd}" "Vlogic logic_source 0 {vddd}" \
+        ".include $start" "Vsupply supply 0 {vdd}" "Vlogic logic_source 0 {vddd}" \
         "Vtest test_source 0 0" ".control"
     foreach code $codes {
-        lappend lines "alter @vcode\[dc\] = $code" "op" "print all > [file join $folder ${name}_$code.txt]"
+        if {$previous} {
+            lappend lines "alterparam tguess = $temp" "alterparam code = $code" "reset"
+        } else {
+            lappend lines "alter @vcode\[dc\] = $code"
+        }
+        lappend lines "op" "print all > [file join $folder ${name}_$code.txt]"
     }
     lappend lines ".endc"
     return $lines
@@ -82,7 +94,7 @@ foreach {corner temp list name} $jobs {
 }
 foreach {corner temp list name} $jobs {
     foreach code $list {
-        if {![file exists [file join $folder ${name}_$code.txt]]} {
+        if {![file exists [file join $folder ${name}_$code.txt]] || [file size [file join $folder ${name}_$code.txt]] == 0} {
             error "guess: no operating point for $name at code $code; see [file join $folder $name.log]"
         }
     }
@@ -162,15 +174,9 @@ set output [list "* Starting guess for the operating point of the reference plac
     "* Logic nodes follow the parameter code through a mask over one field of its bits (6 to 4, 6 to 3, 3 to 0 or 2 to 0)," \
     "* so a bench that changes the code by alterparam and reset starts from the right latch states." \
     ".param tguess=27"]
-foreach node [lsort [dict keys $at(tt,27)]] {
-    if {[dict exists $logic $node]} {
-        lassign [dict get $logic $node] rail field divisor modulus mask
-        set index "floor(code/$divisor) - $modulus*floor(code/[expr {$divisor * $modulus}])"
-        lappend output [format ".nodeset v(%s)='%s*(floor(%d/pow(2,%s)) - 2*floor(%d/pow(2,%s+1)))'" \
-            $node $rail $mask $index $mask $index]
-        continue
-    }
-    # Trim moves analog nodes nearly in proportion to the code: a straight line through the typical points
+# Analog data of a node: its value at each point and its slope in the code
+proc analog {node} {
+    global codes cover points at
     set sum_x 0.0
     set sum_y 0.0
     set sum_xx 0.0
@@ -184,26 +190,45 @@ foreach node [lsort [dict keys $at(tt,27)]] {
     }
     set count [llength $codes]
     set slope [expr {($count * $sum_xy - $sum_x * $sum_y) / ($count * $sum_xx - $sum_x * $sum_x)}]
-    set trim ""
-    if {abs($slope) * 64 > 0.002} {
-        set trim [format " %s %.4e*(code-64)" [expr {$slope < 0 ? "-" : "+"}] [expr {abs($slope)}]]
-    }
     set values {}
-    set from {}
     foreach {corner temp} $points {
         if {![dict exists $at($corner,$temp) $node]} {
             error "guess: node $node is missing at $corner, $temp C"
         }
-        set value [dict get $at($corner,$temp) $node]
-        lappend values $value
-        lappend from [expr {[dict get $supply $corner] - $value}]
+        lappend values [dict get $at($corner,$temp) $node]
+    }
+    return [list $values $slope]
+}
+
+# Nodeset line of an analog node from its data
+# Trim moves analog nodes nearly in proportion to the code: a straight line through the typical points.
+proc nodeset {node values slope} {
+    global points supply
+    set trim ""
+    if {abs($slope) * 64 > 0.002} {
+        set trim [format " %s %.4e*(code-64)" [expr {$slope < 0 ? "-" : "+"}] [expr {abs($slope)}]]
     }
     if {[lindex $values 0] > 1.7} {
-        lappend output [format ".nodeset v(%s)='vdd-(%s)%s'" $node [line $node vdd $from] $trim]
-    } else {
-        lappend output [format ".nodeset v(%s)='%s%s'" $node [line $node 0 $values] $trim]
+        set from {}
+        foreach {corner temp} $points value $values {
+            lappend from [expr {[dict get $supply $corner] - $value}]
+        }
+        return [format ".nodeset v(%s)='vdd-(%s)%s'" $node [line $node vdd $from] $trim]
     }
+    return [format ".nodeset v(%s)='%s%s'" $node [line $node 0 $values] $trim]
 }
+
+foreach node [lsort [dict keys $at(tt,27)]] {
+    if {[dict exists $logic $node]} {
+        lassign [dict get $logic $node] rail field divisor modulus mask
+        set index "floor(code/$divisor) - $modulus*floor(code/[expr {$divisor * $modulus}])"
+        lappend output [format ".nodeset v(%s)='%s*(floor(%d/pow(2,%s)) - 2*floor(%d/pow(2,%s+1)))'" \
+            $node $rail $mask $index $mask $index]
+        continue
+    }
+    lappend output [nodeset $node {*}[analog $node]]
+}
+
 set channel [open [file join $kit::root benches guess_full.spice] w]
 puts $channel [join $output \n]
 close $channel

@@ -39,8 +39,8 @@ schematic::device nmos MNC2 {pg ibias f2 vss 4u 2u} "cascode: small cap at pg"
 schematic::device rppd RP {pm x vss 0.5u 388.96u} "200k: load VSD margin"
 schematic::device pmos MPL2 {a1 x pm vdda 10u 2u} "cascode: weak inversion"
 schematic::device pmos MPR2 {a2 x pg vdda 10u 2u} "cascode: weak inversion"
-schematic::device pmos MPL1 {vdda pm a1 vdda 4u 40u} "load: long for offset"
-schematic::device pmos MPR1 {vdda pm a2 vdda 4u 40u} "load: long for offset"
+schematic::device pmos MPL1 {vdda pm a1 vdda 8u 40u} "load: long for offset, wide for VSG at ff, 105 C"
+schematic::device pmos MPR1 {vdda pm a2 vdda 8u 40u} "load: long for offset, wide for VSG at ff, 105 C"
 
 # Output device and compensation
 schematic::device pmos MOUT {vdda pg vref vdda 40u 2u 4} "output: 18-35 uA, VSG margin"

@@ -86,7 +86,7 @@ At sf and 2.5 V, the crossings' first trim-code check took an operating point at
 
 ## Supply rejection at the fast, hot, low-supply crossing
 
-At ff, 105 C and VDDA 2.5 V (the fast corner at the low supply end) the schematic gave 37.5 dB at 10 kHz and 37.8 dB at 1 kHz against 40 dB, so the path is at DC. The error amplifier's load mirror (4/40 um hv PMOS) needs 1.41 V of source-gate voltage there, which leaves the diode-side NMOS cascode 0.07 V; the folding node f1 then follows VDDA at -8 dB and the DC gain falls from 86 to 73.5 dB. Scratch runs with the mirror at 8/40 um gave 64.0 dB and at 12/40 um 64.6 dB; a lower cascode bias alone gave 47.6 dB. The row psrr_supply_ends now holds supply rejection at both supply ends of every corner.
+At ff, 105 C and VDDA 2.5 V (the fast corner at the low supply end) the schematic gave 37.5 dB at 10 kHz and 37.8 dB at 1 kHz against 40 dB, so the path is at DC. The error amplifier's load mirror (4/40 um hv PMOS) needs 1.41 V of source-gate voltage there, which leaves the diode-side NMOS cascode 0.07 V; the folding node f1 then follows VDDA at -8 dB and the DC gain falls from 86 to 73.5 dB. Scratch runs with the mirror at 8/40 um gave 64.0 dB and at 12/40 um 64.6 dB; a lower cascode bias alone gave 47.6 dB. The mirror is now 8/40 um, which gives 61.5 dB there on the extracted core, and the row psrr_supply_ends holds supply rejection at both supply ends of every corner.
 
 ## Temperature sweep into the detector's balance
 
@@ -95,3 +95,11 @@ At ff, 105 C on the extracted core, the trim bench's DC temperature sweep in 1 C
 ## Start-up pull-up nodes below ground
 
 In the late-VDDD start-up runs, the nodes between the start-up's four long series pull-ups (pu1 to pu3) swing to about -8 V between 2 and 10 us of the supply ramp: the channel charge of the 100 um devices lands on nodes with almost no capacitance. No run failed from it (40 mismatch samples) and the detector's output is right. The nodes carry only p+ diffusions in the n-well on VDDA, so nothing clamps them; whether a drawn node, with its wiring capacitance, swings as far was not simulated.
+
+## Supply rejection of the drawn error amplifier
+
+On the extracted core the supply rejection at 10 kHz at slow_cold was 49.2 dB, against 61.0 dB with the amplifier as a schematic. The wiring capacitances from the folding nodes to the inputs (f1 to inp 14.7 fF, f2 to inn 13.8 fF), first suspected, are not the path: taking them out of the extracted netlist moved the figure by 0.01 dB, and so did every capacitor on inp and inn. A test current injected at each node of the amplifier in turn gave the transfer to vref, and with the ripple of each node it gave each capacitor's share. The load mirror's diode side (x, pm, a1 and RP) reaches vref with the sign opposite to its output side (pg, a2), and both sides follow VDDA, so any wiring from one side to a quiet net (vss, cs, vref, the bias) draws a supply-following current that the mirror does not see on the other side. pm and x ran about 270 um each beside the vss track in the channel under RP, a1 ran beside cs, and f2 ran beside pb and the x column, while f1 did not. RP now sits beside the cascodes, the a1 track runs beside pb, cs lies between the folding nodes and the pb track, and the f1 and f2 columns stand between quiet columns: the capacitors' share fell from -52 to -67 dB, and the extracted core gives 57.8 dB at slow_cold, against 60.8 dB on the schematic.
+
+## Drawn resistor chains at ff, 105 C
+
+With the drawn error amplifier, no operating point at ff, 105 C and 3.6 V was found at all: Newton, gmin stepping, source stepping and the transient operating point failed in turn, with 'singular matrix' at inner nets of RN and RP, which Magic extracts as chains of 16 rppd segments of 24.31 um; psrr ran into its 30-minute limit. The same netlist with each chain as one rppd of the summed length converged, and a 16-segment chain alone converges, so the chains' inner nets, which have no guess, break the whole circuit's operating point there. Nodesets on the inner nets, spaced along each chain, did not help, and they stop every schematic run, where those nets do not exist. error_amp now enters the whole circuit through scripts/chains.tcl, which merges each chain into one device as LVS does and moves each inner net's wiring capacitance to the nearer chain end; psrr, line and loop_core at fast_hot then finish in 1.5 to 3 minutes, their operating points still by dynamic gmin stepping (see Operating points still need gmin stepping).
