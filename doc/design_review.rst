@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of arkgap was reviewed twice before and during the first build. The first review worked concrete cases through the plan by hand and found ten faults, all fixed in the plan before any circuit was drawn. The second review found three more cases in the plan and the specification. The table gives each failing case, its severity, the fix, and the bench or run that covers it with its result now. Results come from the CI run that the README's results table names, or from the run named in the row.
+The plan of arkgap was reviewed three times before and during the build. The first review worked concrete cases through the plan by hand and found ten faults, all fixed in the plan before any circuit was drawn. The second review found three more cases in the plan and the specification, and the third, when the plan gained the drawn core, the model and the register, five more. The last table gives the cases worked through while the core was drawn and the corners and mismatch were closed. The table gives each failing case, its severity, the fix, and the bench or run that covers it with its result now. Results come from the CI run that the README's results table names, or from the run named in the row.
 
 First review
 ------------
@@ -82,7 +82,7 @@ Second review
      - The temperature coefficient is bound on the extracted core, but the trim bench runs on schematics only, so wiring resistance in the drawn core would go unseen.
      - high
      - When the core is drawn, the trim bench takes the extracted netlists of npn_array, core_res and error_amp and fails if any is missing.
-     - Not built yet: the core has no layout. On the pending list.
+     - The core is drawn (README, Drawn core) and every whole-circuit bench, the trim bench among them, runs on the extracted netlists of npn_array, core_res and error_amp; signoff fails a bench whose layout or extraction is missing. Row tc_trimmed in the CI run: 6.28 to 7.32 ppm/C over the three corners (worst at fast_hot).
    * - 12
      - VDDD rising late with the register's reset released leaves the register's power-up state on the trim pins once the detector lets go.
      - high
@@ -93,3 +93,79 @@ Second review
      - medium
      - Row comp_lift: vref at 105 C in normal mode must exceed vref in test mode by 1.5 to 2.5 mV at every corner.
      - Bench comp, row comp_lift.
+
+Third review: drawn core, model and register
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result now
+   * - 14
+     - The plan's ladder text (coarse segment one unit, fine segment eight in parallel) gives 4.0 mV a fine step and 32 mV a coarse one against the 1.2 mV row.
+     - high
+     - The plan states the built sizes, four and thirty-two units in parallel.
+     - Bench trim_sweep at every corner on the extracted core (CI run): largest step 0.928 mV, every step positive (row trim_monotonic).
+   * - 15
+     - The model's dVBE = NF VT ln(8 rho) misses the simulated pair by -0.22 to +1.32 mV over temperature, -1.9 to +11 mV at VREF.
+     - high
+     - VBE1 and dVBE fitted from npn_array runs at the core's branch currents, with the amplifier's error, switch resistance and I_COMP from block runs.
+     - The model is not built yet; row model_error and the part model are on the pending list.
+   * - 16
+     - signoff's extracted npn13G2 carry only their size, so the kit's default selft = 1 returns in the extracted core.
+     - high
+     - Run the cold operating point and start-up on the extracted core first; if they stall, a 'tool:' row and the project's own extraction with selft = 0.
+     - On signoff's own extraction (selft = 1, dummies kept), startup at slow_cold, 2.5 V settled in 38.5 us in 77 s of run time and psrr at slow_cold ran in 31 s (a scratch configuration without the extracted key, commit 1d45b7b with documents uncommitted): no stall. The whole circuit still signs off on the project's extraction with selft = 0 and the shorted dummies left out (scripts/selft0.tcl), as the schematic has them; the row selft_extraction on the pending list says why, with a 'tool:' reason.
+   * - 17
+     - A whole-circuit operating point cost about a minute of gmin and source stepping at some temperatures; the sweeps still to come would take far more than CI's 30 minutes.
+     - high
+     - Operating points by Newton from the guess or the previous point, 3 CPU-seconds a point at most; the 30-sample record as a make target.
+     - Causes found and fixed (doc/failures.md, Operating points still need gmin stepping, and Drawn resistor chains at ff, 105 C): the dummy npn13G2, the squarer's dlim node, a guess for one corner and one code, and the drawn resistor chains. The main job: 31 points in 51 CPU-s in the CI run (0.69 to 2.3 CPU-s a point, 4.65 for the first, at 27 C), where it took 13 minutes in the CI run of commit 7d64f8d; the trim bench sweep took 56, 91 and 63 CPU-s for its 30 points at tt, slow_cold and fast_hot (at most 2.9, 4.9 and 3.2 CPU-s a point, one point at slow_cold by gmin stepping). Single operating points at ff, 105 C still need dynamic gmin stepping (row newton_ops on the pending list). CI: 35.7 minutes and 204 CPU-minutes on a fresh clone of commit 4fe48a2, against 54 minutes and 252 CPU-minutes before; the output run at slow_cold hung for its whole 30-minute limit (row vref_corners on the pending list).
+   * - 18
+     - Holding trst_n low until VDDD is above 1.08 V cannot be met by a power-on reset with spread.
+     - medium
+     - A release window below 1.08 V less the reset's spread and above the default's highest release level.
+     - The register is not built yet; the rule is in the pending list's tar entry.
+
+Cases of the drawn core and the corner closure
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 36
+
+   * - Case
+     - Run
+     - Result
+   * - Start-up overshoot at slow_cold, 3.6 V (1.359 V in the CI run of commit 165e59a)
+     - startup at every corner at 2.5 and 3.6 V, extracted core (CI run)
+     - Peak 1.387 V at slow_cold, 2.5 V and 1.266 V at tt, 3.6 V against 1.26 V (1.210 to 1.214 V at the other corners and supplies), so the row is missed and on the pending list. The smaller power-up capacitor (40 fF) had brought it to 1.208 to 1.211 V; the amplifier's load mirror, widened since to 8/40 um for supply rejection, is the suspect; two bias kicks for the amplifier, tried at the named cause, did worse or gained nothing (doc/failures.md).
+   * - The same overshoot after supply events: dips to 1.6 V and 0.6 V (the start-up engages) and to 2.4 V (it does not)
+     - Bench supply_dip, rows dip_overshoot and dip_settle, every corner at 2.5 and 3.6 V (CI run)
+     - Peak 1.229 V, back within 0.1% in 44.6 us at worst. The 1.6 V dip first gave 1.42 V at ff, 105 C, 2.5 V; the start-up now also holds while VDDA is less than a PMOS threshold above vref.
+   * - Late VDDD with mismatch: 8 of 20 samples stopped with 'timestep too small'
+     - Row vddd_late_mismatch, 20 samples at tt, 2.5 V (CI run)
+     - All 20 samples settle, in 36.6 to 37.9 us. The cause and the fix are in doc/failures.md (Late logic supply with mismatch).
+   * - ptat_gen's spread goes into I_COMP about 15 times
+     - ``make mismatch`` (doc/mismatch.md, commit 40a596d)
+     - See row 8: TC after trim hardly follows I_COMP, so the 16 : 128 pair was not built.
+   * - Crossings of the corners
+     - ``make crossings`` (doc/crossings.md, commit dc688f7 with the record scripts uncommitted, schematic)
+     - Every block works at every crossing. Supply rejection at ff, 105 C, 2.5 V was 37.5 dB; with the load mirror at 8/40 um it is 62.0 dB on the extracted core in the CI run (row psrr_supply_ends). The test-mode shift of 1.82 mV at ff, 105 C is the curvature correction itself; the row binds at 27 C.
+   * - Supply rejection of the drawn amplifier: 49.2 dB at slow_cold against 61.0 dB with the amplifier as a schematic
+     - psrr at slow_cold on the extracted core
+     - Wiring from the load mirror's diode side to quiet nets, found by injecting a current at each node; with RP moved and the tracks reordered, 58.2 dB in the CI run.
+   * - Wiring budgets of the plan on the extracted netlists
+     - ``make budgets`` (CI run)
+     - R1 wiring 0.12 ohm and the A against B path 0.05 ohm (budget 5 ohm each), PG to ground 0.21% of the compensation capacitor (budget 1.5%), A against B wiring capacitance 0.64 fF.
+   * - Kit rules LU.b and wide-metal spacing on each drawn cell
+     - ``make rules`` and tests/rules.test (CI run)
+     - 0 violations on each cell; the tests build passing and failing layouts of each rule in both orders, and a missing or garbled layout fails.
+   * - Planted faults
+     - [[fault]] entries: default_code_zero (circuit, row vddd_off_output) and core_res_wide_tracks (layout, caught by the wide-metal measure)
+     - Both caught in the CI run's signoff faults check. The fault that moves a figure of the model and the logic fault come with those parts.

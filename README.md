@@ -48,49 +48,52 @@ Every bench of the whole circuit runs on the extracted netlists of these three c
 Every figure below comes from `signoff run signoff/arkgap.toml` at the corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 2.5 V, -40 C) and fast_hot (ff, 3.6 V, 105 C), with the drawn core extracted (npn_array, core_res, error_amp) and the other cells as schematics; signoff's status words "on the schematic" refer to those other cells. Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
 
 <!-- results: written by scripts/results.tcl -->
-From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of commit 165e59a on 2026-12-24. That run ended SIGNOFF FAIL only because vddd_late_mismatch was not yet on the pending list, where it now stands; the trim and comp benches have had a 60-minute limit since.
+From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of commit 4fe48a2 on 2026-12-24; that run ended SIGNOFF FAIL because startup_overshoot and vref_corners were not yet on the pending list, where they now stand.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Temperature coefficient after trim, box method, -40 to 105 C, extracted core | at most 15 | 7.3863 | ppm/C | slow_cold | 5.8821 | 7.3863 | met on the schematic |
-| Temperature coefficient after trim at typical (stretch) | at most 5 | 5.8821 | ppm/C | tt | 5.8821 | 5.8821 | missed on the schematic (stretch) |
-| Output error after trim at 27 C, every mismatch sample | at least -0.2, at most 0.2 | -0.03874 | % | tt sample 28 | -0.03874 | 0.035169 | met on the schematic |
-| Output error before trim at 27 C, reported only | no limit | -0.35908 | % | tt sample 1 | -0.97415 | 3.1255 | measured on the schematic (stretch) |
-| Largest output step between adjacent trim codes | at most 1.2 | 0.93535 | mV | slow_cold temp=27 | 0.93499 | 0.93535 | met on the schematic |
-| Trim range below the output at the reset code | at least 1.5 | 4.8704 | % | slow_cold temp=27 | 4.8704 | 4.911 | met on the schematic |
-| Trim range above the output at the reset code | at least 1.5 | 4.851 | % | slow_cold temp=27 | 4.851 | 4.8915 | met on the schematic |
-| Output voltage at the reset code, typical | at least 1.197, at most 1.203 | 1.2011 | V | tt | 1.2011 | 1.2011 | met on the schematic |
-| Output voltage at the reset code, every corner | at least 1.17, at most 1.23 | 1.2052 | V | slow_cold | 1.196 | 1.2052 | met on the schematic |
-| Start-up to within 0.1% of final value, every mismatch sample at 2.5 V | at most 50 | 36.162 | us | tt vdd=2.5 sample 2 | 34.696 | 36.162 | met on the schematic |
-| Start-up to within 0.1% of final value, every corner | at most 50 | 37.315 | us | fast_hot vdd=2.5 | 25.739 | 37.315 | met on the schematic |
-| PTAT generator current within 1% of final value | at most 50 | 38.361 | us | slow_cold vdd=2.5 | 13.079 | 38.361 | met on the schematic |
-| Largest collector-emitter voltage of any npn, ramp and steady state | at most 1.5 | 0.77018 | V | slow_cold vdd=3.6 | 0.5633 | 0.77018 | met on the schematic |
-| Line regulation, 2.5 to 3.6 V | at most 2 | 0.010399 | mV/V | slow_cold | 0.010399 | 0.010399 | met on the schematic |
-| Supply rejection at 10 kHz | at least 40 | 63.255 | dB | slow_cold | 63.255 | 65.689 | met on the schematic |
-| Supply current, normal mode | at most 90 | 35.475 | uA | tt | 35.475 | 35.475 | met on the schematic |
-| Output shift on entering test mode, untrimmed, 27 C | at most 0.5 | 0.020873 | mV | slow_cold temp=27 | 0.0025393 | 0.020873 | met on the schematic |
-| Temperature at which the rectified current turns on | at least 27 | 59.467 | C | fast_hot | 59.467 | 63.831 | met on the schematic |
-| Phase margin of the core loop, 5 pF load | at least 45 | 62.918 | deg | fast_hot | 62.918 | 66.77 | met on the schematic |
-| Gain margin of the core loop, 5 pF load | at least 10 | 18.535 | dB | tt | 18.535 | 18.786 | met on the schematic |
-| Phase margin of the reference-current loop | at least 45 | 52.996 | deg | tt | 52.996 | 53.579 | met on the schematic |
-| Gain margin of the reference-current loop | at least 10 | 14.232 | dB | fast_hot | 14.232 | 14.592 | met on the schematic |
+| Temperature coefficient after trim, box method, -40 to 105 C, extracted core | at most 15 | 7.3213 | ppm/C | fast_hot | 6.2847 | 7.3213 | met on the schematic |
+| Temperature coefficient after trim at typical (stretch) | at most 5 | 6.2847 | ppm/C | tt | 6.2847 | 6.2847 | missed on the schematic (stretch) |
+| Output error after trim at 27 C, every mismatch sample | at least -0.2, at most 0.2 | 0.038236 | % | tt sample 4 | -0.03365 | 0.038236 | met on the schematic |
+| Output error before trim at 27 C, reported only | no limit | 0.23788 | % | tt sample 1 | -2.8726 | 3.0175 | measured on the schematic (stretch) |
+| Largest output step between adjacent trim codes | at most 1.2 | 0.92799 | mV | slow_cold temp=27 | 0.92748 | 0.92799 | met on the schematic |
+| Trim range below the output at the reset code | at least 1.5 | 4.8884 | % | slow_cold temp=27 | 4.8884 | 4.9282 | met on the schematic |
+| Trim range above the output at the reset code | at least 1.5 | 4.8284 | % | slow_cold temp=27 | 4.8284 | 4.8681 | met on the schematic |
+| Output voltage at the reset code, typical | at least 1.197, at most 1.203 | 1.2009 | V | tt | 1.2009 | 1.2009 | met on the schematic |
+| Output voltage at the reset code, every corner | at least 1.17, at most 1.23 |  | V |  |  |  | not measured |
+| Start-up to within 0.1% of final value, every mismatch sample at 2.5 V | at most 50 | 37.84 | us | tt vdd=2.5 sample 10 | 36.545 | 37.84 | met on the schematic |
+| Start-up to within 0.1% of final value, every corner | at most 50 | 39.714 | us | slow_cold vdd=2.5 | 30.331 | 39.714 | met on the schematic |
+| PTAT generator current within 1% of final value | at most 50 | 38.374 | us | slow_cold vdd=2.5 | 13.192 | 38.374 | met on the schematic |
+| Largest collector-emitter voltage of any npn, ramp and steady state | at most 1.5 | 0.77071 | V | slow_cold vdd=2.5 | 0.56382 | 0.77071 | met on the schematic |
+| Line regulation, 2.5 to 3.6 V | at most 2 | 0.0080867 | mV/V | slow_cold | 0.0080867 | 0.0080867 | met on the schematic |
+| Supply rejection at 10 kHz | at least 40 | 58.239 | dB | slow_cold | 58.239 | 61.663 | met on the schematic |
+| Supply current, normal mode | at most 90 | 37.025 | uA | tt | 37.025 | 37.025 | met on the schematic |
+| Output shift on entering test mode, untrimmed, 27 C | at most 0.5 | 0.033886 | mV | slow_cold temp=27 | 0.0036358 | 0.033886 | met on the schematic |
+| Temperature at which the rectified current turns on | at least 27 | 59.403 | C | fast_hot | 59.403 | 63.845 | met on the schematic |
+| Phase margin of the core loop, 5 pF load | at least 45 | 59.992 | deg | fast_hot | 59.992 | 63.735 | met on the schematic |
+| Gain margin of the core loop, 5 pF load | at least 10 | 19.766 | dB | slow_cold | 19.766 | 20.248 | met on the schematic |
+| Phase margin of the reference-current loop | at least 45 | 53 | deg | tt | 53 | 53.553 | met on the schematic |
+| Gain margin of the reference-current loop | at least 10 | 14.233 | dB | fast_hot | 14.233 | 14.592 | met on the schematic |
 | Model against transistors, output over -40 to 105 C | at most 0.5 |  | mV |  |  |  | not measured |
 | Self-checking bench failures | at most 0 |  | count |  |  |  | not measured |
 | Outputs unknown after reset | at most 0 |  | count |  |  |  | not measured |
 | Worst setup or hold slack, slow corner | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations after detailed route | at most 0 |  | count |  |  |  | not measured |
-| Smallest step between adjacent trim codes; a negative one is a non-monotonic code | at least 0 | 0.91357 | mV | fast_hot temp=27 | 0.91357 | 0.91385 | met on the schematic |
-| Line regulation at trim code 0 | at most 2 | 0.01288 | mV/V | slow_cold | 0.01288 | 0.01288 | met on the schematic |
-| Line regulation at trim code 127 | at most 2 | 0.017239 | mV/V | slow_cold | 0.017239 | 0.017239 | met on the schematic |
-| Output raised by the curvature current at 105 C, normal against test mode | at least 1.5, at most 2.5 | 1.6057 | mV | slow_cold | 1.6057 | 1.9439 | met on the schematic |
-| Curvature current at 27 C | at most 5 | 0.0070702 | nA | fast_hot | 0.00011596 | 0.0070702 | met on the schematic |
-| Curvature current at 105 C in test mode | at most 1 | 0.00085911 | nA | fast_hot | 0.00021309 | 0.00085911 | met on the schematic |
-| Output with the logic supply held at 0 V, which forces the reset code | at least 1.17, at most 1.23 | 1.2052 | V | slow_cold vdd=2.5 | 1.197 | 1.2052 | met on the schematic |
-| Start-up with the logic supply held at 0 V | at most 50 | 37.309 | us | fast_hot vdd=2.5 | 35.432 | 37.309 | met on the schematic |
-| Start-up with the logic supply 20 us late | at most 50 | 37.31 | us | fast_hot vdd=2.5 | 35.447 | 37.31 | met on the schematic |
-| Start-up with the logic supply 20 us late, every mismatch sample | at most 50 |  | us |  |  |  | not measured |
-| Highest output during start-up, at most 5% above 1.2 V | at most 1.26 | 1.3588 | V | slow_cold vdd=3.6 | 1.2013 | 1.3588 | missed on the schematic |
+| Smallest step between adjacent trim codes; a negative one is a non-monotonic code | at least 0 | 0.90791 | mV | slow_cold temp=27 | 0.90791 | 0.91693 | met on the schematic |
+| Line regulation at trim code 0 | at most 2 | 0.011077 | mV/V | slow_cold | 0.011077 | 0.011077 | met on the schematic |
+| Line regulation at trim code 127 | at most 2 | 0.013728 | mV/V | slow_cold | 0.013728 | 0.013728 | met on the schematic |
+| Output raised by the curvature current at 105 C, normal against test mode | at least 1.5, at most 2.5 | 1.5843 | mV | slow_cold | 1.5843 | 1.9193 | met on the schematic |
+| Curvature current at 27 C | at most 5 | 1.3725e-06 | nA | fast_hot | 1.1586e-06 | 1.3725e-06 | met on the schematic |
+| Curvature current at 105 C in test mode | at most 1 | 3.7797e-05 | nA | slow_cold | 3.6488e-05 | 3.7797e-05 | met on the schematic |
+| Output with the logic supply held at 0 V, which forces the reset code | at least 1.17, at most 1.23 | 1.205 | V | slow_cold vdd=2.5 | 1.1959 | 1.205 | met on the schematic |
+| Start-up with the logic supply held at 0 V | at most 50 | 39.71 | us | slow_cold vdd=2.5 | 37.08 | 39.71 | met on the schematic |
+| Start-up with the logic supply 20 us late | at most 50 | 39.709 | us | slow_cold vdd=2.5 | 37.07 | 39.709 | met on the schematic |
+| Start-up with the logic supply 20 us late, every mismatch sample | at most 50 | 37.85 | us | tt vdd=2.5 sample 10 | 36.55 | 37.85 | met on the schematic |
+| Highest output during start-up, at most 5% above 1.2 V | at most 1.26 | 1.3868 | V | slow_cold vdd=2.5 | 1.2101 | 1.3868 | missed on the schematic |
+| Supply rejection at 10 kHz at both supply ends of every corner | at least 40 | 58.239 | dB | slow_cold vdd=2.5 | 58.239 | 62.044 | met on the schematic |
+| Highest output after the return from a supply dip | at most 1.26 | 1.2288 | V | slow_cold vdd=2.5 | 1.2213 | 1.2288 | met on the schematic |
+| Return to within 0.1% of the output before the dips, after each return | at most 50 | 44.607 | us | slow_cold vdd=2.5 | 23.197 | 44.607 | met on the schematic |
 <!-- end of results -->
 
 ## Use
@@ -116,7 +119,16 @@ You need ngspice, xschem, Magic, KLayout with its Python module, netgen, Tcl, ma
 
 Whole-circuit operating points converge by Newton from a guess that `scripts/guess.tcl` writes for every net: a line in temperature for each corner, picked by the logic supply that marks the corner, and a line in the trim code, with every logic node following the code's bits. Temperature sweeps are DC sweeps out from 27 C, so each point starts from the one before. The main job and the trim bench print each point with its CPU-seconds, and each sweep reports any operating point that needed gmin stepping. doc/failures.md gives the causes that were found and what is still open.
 
-<!-- benchmark -->
+Benchmark, from the CI run of commit 4fe48a2 (.ci/run on a fresh clone, 2026-12-24):
+
+| Run | Points | CPU-s | CPU-s a point |
+| --- | --- | --- | --- |
+| main job, tt, -40 to 105 C every 5 C, and 27 C | 31 | 51 | 0.69 to 2.3, 4.65 for the first |
+| trim bench sweep, tt | 30 | 56 | at most 2.9 |
+| trim bench sweep, slow_cold | 30 | 91 | at most 4.9 (one point by gmin stepping) |
+| trim bench sweep, fast_hot | 30 | 63 | at most 3.2 |
+
+The whole of CI took 35.7 minutes and 204 CPU-minutes, against 54 minutes and 252 CPU-minutes before these changes; 30 of those minutes are the output run at slow_cold, which hung (pending row vref_corners). `make` takes about a minute.
 
 ## Documents
 

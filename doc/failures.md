@@ -103,3 +103,11 @@ On the extracted core the supply rejection at 10 kHz at slow_cold was 49.2 dB, a
 ## Drawn resistor chains at ff, 105 C
 
 With the drawn error amplifier, no operating point at ff, 105 C and 3.6 V was found at all: Newton, gmin stepping, source stepping and the transient operating point failed in turn, with 'singular matrix' at inner nets of RN and RP, which Magic extracts as chains of 16 rppd segments of 24.31 um; psrr ran into its 30-minute limit. The same netlist with each chain as one rppd of the summed length converged, and a 16-segment chain alone converges, so the chains' inner nets, which have no guess, break the whole circuit's operating point there. Nodesets on the inner nets, spaced along each chain, did not help, and they stop every schematic run, where those nets do not exist. error_amp now enters the whole circuit through scripts/chains.tcl, which merges each chain into one device as LVS does and moves each inner net's wiring capacitance to the nearer chain end; psrr, line and loop_core at fast_hot then finish in 1.5 to 3 minutes, their operating points still by dynamic gmin stepping (see Operating points still need gmin stepping).
+
+## Start-up overshoot back after the amplifier's fix
+
+In the CI run of commit 4fe48a2 the start-up peak was 1.387 V at ss, -40 C, 2.5 V and 1.266 V at tt, 3.6 V against 1.26 V, where the same benches gave 1.208 to 1.211 V before the error amplifier's load mirror went from 4/40 to 8/40 um and its wiring was rerouted (the mend was checked only at ss, -40 C, 3.6 V: 1.211 V). The wider mirror doubles the gate load of the mirror's bias node, which starts from zero with the rest of the amplifier's bias, so it is the suspect; the row is open again. In the same run the output bench at ss, -40 C did not finish its 100 us transient from the supply ramp within 30 minutes, where tt and ff finished; its cause has not been looked at.
+
+## CI time before and after
+
+Before: the CI run of commit 7d64f8d took 54 minutes and 252 CPU-minutes, the sign-off alone 2,463 s, the main job 13 minutes. After (CI run of commit 4fe48a2 on a fresh clone): 35.7 minutes and 204 CPU-minutes, the arkgap sign-off's spec check 2,018 s, of which 30 minutes are the hung output run at slow_cold; the main job took 51 CPU-s for its 31 points.
