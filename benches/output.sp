@@ -8,6 +8,7 @@ Vlogic logic_source 0 {vddd}
 Vtest test_source 0 0
 .option method=gear reltol=1e-4
 
-.tran 50n 100u
+* From rest: at zero supply every npn13G2 junction sits at zero bias, where Newton fails
+.tran 50n 100u uic
 .meas tran vref_v avg v(vref) from=90u to=100u
 .end

@@ -8,7 +8,8 @@ Vlogic logic_source 0 {vddd}
 Vtest test_source 0 0
 .option method=gear reltol=1e-4
 
-.tran 50n 100u
+* From rest: at zero supply every npn13G2 junction sits at zero bias, where Newton fails
+.tran 50n 100u uic
 .meas tran idd avg i(Vsupply) from=90u to=100u
 .meas tran idd_ua param='-idd*1e6'
 .end

@@ -8,7 +8,8 @@ Vlogic logic_source 0 {vddd}
 Vtest test_source 0 pwl(0 0 60u 0 60.01u {vddd})
 .option method=gear reltol=1e-4
 
-.tran 50n 120u
+* From rest: at zero supply every npn13G2 junction sits at zero bias, where Newton fails
+.tran 50n 120u uic
 .meas tran normal avg v(vref) from=55u to=60u
 .meas tran test avg v(vref) from=115u to=120u
 .meas tran shift_mv param='abs(test - normal) * 1000'

@@ -21,8 +21,8 @@ xlst vdda vddd vss test_en test testb test level_shifter
 * Bandgap core
 xcore vdda vss vref vdrive vtop pg iamp t6 t5 t4 t3 t2 t1 t0 t6b t5b t4b t3b t2b t1b t0b bgr_core
 
-* Start-up
-xstart vdda vss vref pg su startup
+* Start-up, with a fast start of the amplifier's bias
+xstart vdda vss vref pg su iamp startup
 
 * PTAT and reference currents
 xptat vdda vss ip4 iamp iiref ivp ptat_gen

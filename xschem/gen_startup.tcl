@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] schematic.tcl]
 schematic::start startup
 schematic::grid 4
 schematic::text -400 -500 "level-sensitive start-up, about 75 nA once released"
-schematic::text -400 -440 "While vref is below 0.64 to 1.01 V, det is high: act high, MPINJ feeds vref, and pg is held at a replica of the output device at a few uA."
+schematic::text -400 -440 "While vref is below 0.64 to 1.01 V, det is high: act high, MPINJ feeds vref, MPBS speeds the amplifier's bias, and pg is held at a replica of the output device at a few uA."
 schematic::text -400 -410 "It is not a latch, so a reference that falls into its 0.5 V wrong state is started again. MNH and MNH2 add hysteresis once released."
 schematic::text -400 -380 "MPOK holds it active while vdda is less than about a PMOS threshold above vref, where the amplifier has no headroom."
 
@@ -16,6 +16,7 @@ schematic::port iopin vss -150
 schematic::port ipin vref -100
 schematic::port opin pg -50
 schematic::port opin act 0
+schematic::port iopin bias 50
 
 # Vref sense against a weak pull-up
 schematic::device nmos MNS {dn vref vss vss 0.5u 20u} "vref sense: trips at 0.64-1.01 V, above the 0.5 V wrong state"
@@ -41,6 +42,9 @@ schematic::device nmos MNI2 {act detb vss vss 1u 1u} "act driver"
 # Start-up drive while act is high
 # A plain pull-down on pg drove the output device far past its final current, and vref rose to 3.4 V before the amplifier woke.
 schematic::device pmos MPINJ {vdda detb vref vdda 1u 10u} "feeds vref past the trip point: 6-16 uA"
+# The amplifier's 1 uA bias alone charged its long devices' gates too late: pg, released unopposed, overshot vref to 1.39 V.
+# Much more current lifts the cascode gate (bias) through RN until the input pair cuts off: at 1/20 um start-up locked in a relaxation at ff, 105 C, 3.6 V.
+schematic::device pmos MPBS {vdda detb bias vdda 0.5u 100u} "fast bias start: 0.26-0.47 uA, from early in the ramp, before ptat_gen runs"
 schematic::device pmos MPD {vdda x x vdda 11u 2u} "replica of the output device: pg no lower than a few uA of output"
 schematic::device pmos MPSW {x detb pg vdda 2u 0.5u} "joins pg to the replica while active"
 schematic::device nmos MNPD {x act vss vss 1u 100u} "replica bias: 1.5-4 uA"

@@ -106,7 +106,11 @@ With the drawn error amplifier, no operating point at ff, 105 C and 3.6 V was fo
 
 ## Start-up overshoot back after the amplifier's fix
 
-In the CI run of commit 4fe48a2 the start-up peak was 1.387 V at ss, -40 C, 2.5 V and 1.266 V at tt, 3.6 V against 1.26 V, where the same benches gave 1.208 to 1.211 V before the error amplifier's load mirror went from 4/40 to 8/40 um and its wiring was rerouted (the mend was checked only at ss, -40 C, 3.6 V: 1.211 V). The wider mirror doubles the gate load of the mirror's bias node, which starts from zero with the rest of the amplifier's bias, so it is the suspect; the row is open again. In the same run the output bench at ss, -40 C did not finish its 100 us transient from the supply ramp within 30 minutes, where tt and ff finished; its cause has not been looked at.
+In the CI run of commit 4fe48a2 the start-up peak was 1.387 V at ss, -40 C, 2.5 V and 1.266 V at tt, 3.6 V against 1.26 V, where the same benches gave 1.208 to 1.211 V before the error amplifier's load mirror went from 4/40 to 8/40 um and its wiring was rerouted (the mend was checked only at ss, -40 C, 3.6 V: 1.211 V). Node records of the whole circuit at ss, -40 C, 2.5 V showed the cause: ptat_gen sends the amplifier's 1 uA bias only once the supply ramp has ended, the bias node then took about 7 us to reach 0.94 V of its final 1.25 V, and when the start-up circuit released pg at 17.5 us the load mirror's gate (pm) was still at 2.25 V, so the mirror was off and nothing opposed the cascode's pull-down of pg: vref ran to 1.387 V before the mirror woke at 24 us. The wider mirror only moved that race. The start-up circuit now feeds 0.26 to 0.47 uA into the amplifier's bias while it is active (MPBS, 0.5/100 um, gated like MPINJ), from early in the ramp, so the bias and the mirror are near their final state at release: the peak is 1.213 to 1.237 V over the six corner runs, settling in 28 to 38 us, and 1.216 to 1.231 V after the supply dips. Kicks of 1/10 and 0.5/40 um had been tried and dropped before the mirror was widened (see Start-up overshoot). Here a first size of 1/20 um gave 1.230 V at ss, -40 C, 2.5 V, but at ff, 105 C, 3.6 V its current lifted the cascode gate through RN until the folding nodes reached the tail node, the input pair cut off and pg rose after every release: start-up locked in a relaxation between 0.35 and 0.9 V. 0.5/40 um locked the same way; 0.5/70 um (1.223 V) and 0.5/100 um did not. At ff, 105 C, 3.6 V the detector trips at about 0.55 V while the supply is still ramping, and vref falls back once before the second release; that was already so before this change, and it is why the fast start is kept small.
+
+## Output bench stalled at ss, -40 C
+
+The output bench (and supply and testmode, run the same way) began its 100 us transient from an operating point at zero supply. There every npn13G2 junction sits at zero bias, as in the shorted dummies that lost Newton before, and ngspice reached that point only by dynamic gmin stepping, and left node voltages of about -1e-70 V where the true state is zero. From that point the transient took 3 to 4 minutes at tt and ff and, at ss, -40 C, did not finish in 30 minutes (the CI runs of commits 4fe48a2 and 1c1ed37 on this machine; the project's CI run of commit f925a3f finished it). The three benches now start from rest (uic), which is the state of an unpowered part: the output bench at ss, -40 C takes 49 s and gives 1.2050 V, and no operating point at zero supply is computed.
 
 ## CI time before and after
 
