@@ -125,7 +125,7 @@ Third review: drawn core, model and register
      - A whole-circuit operating point cost about a minute of gmin and source stepping at some temperatures; the sweeps still to come would take far more than CI's 30 minutes.
      - high
      - Operating points by Newton from the guess or the previous point, 3 CPU-seconds a point at most; the 30-sample record as a make target.
-     - Causes found and fixed (doc/failures.md, Operating points still need gmin stepping, and Drawn resistor chains at ff, 105 C): the dummy npn13G2, the squarer's dlim node, a guess for one corner and one code, and the drawn resistor chains. The main job: 31 points in 51 CPU-s in the CI run (0.69 to 2.3 CPU-s a point, 4.65 for the first, at 27 C), where it took 13 minutes in the CI run of commit 7d64f8d; the trim bench sweep took 56, 91 and 63 CPU-s for its 30 points at tt, slow_cold and fast_hot (at most 2.9, 4.9 and 3.2 CPU-s a point, one point at slow_cold by gmin stepping). Single operating points at ff, 105 C still need dynamic gmin stepping (row newton_ops on the pending list). CI: 35.7 minutes and 204 CPU-minutes on a fresh clone of commit 4fe48a2, against 54 minutes and 252 CPU-minutes before; the output run at slow_cold hung for its whole 30-minute limit (row vref_corners on the pending list).
+     - Causes found and fixed (doc/failures.md, Operating points still need gmin stepping, and Drawn resistor chains at ff, 105 C): the dummy npn13G2, the squarer's dlim node, a guess for one corner and one code, and the drawn resistor chains. The main job: 31 points in 61 CPU-s in the CI run (0.65 CPU-s a point going down, 3.07 going up, 3.23 for the first, at 27 C), where it took 13 minutes in the CI run of commit 7d64f8d; the trim bench sweep took 69, 96 and 70 CPU-s for its 30 points at tt, slow_cold and fast_hot (at most 3.36, 5.18 and 3.59 CPU-s a point, one point at slow_cold by gmin stepping). Single operating points at 75 C and above still need dynamic gmin stepping (row newton_ops on the pending list). The output, supply and testmode benches now start from rest: their operating point at zero supply had needed gmin stepping, and the output run at slow_cold from it did not finish in 30 minutes in the CI runs of commits 4fe48a2 and 1c1ed37. CI: 24.7 minutes and 154 CPU-minutes on a fresh clone of commit 2286d83, against 54 minutes and 252 CPU-minutes before.
    * - 18
      - Holding trst_n low until VDDD is above 1.08 V cannot be met by a power-on reset with spread.
      - medium
@@ -144,13 +144,13 @@ Cases of the drawn core and the corner closure
      - Result
    * - Start-up overshoot at slow_cold, 3.6 V (1.359 V in the CI run of commit 165e59a)
      - startup at every corner at 2.5 and 3.6 V, extracted core (CI run)
-     - Peak 1.387 V at slow_cold, 2.5 V and 1.266 V at tt, 3.6 V against 1.26 V (1.210 to 1.214 V at the other corners and supplies), so the row is missed and on the pending list. The smaller power-up capacitor (40 fF) had brought it to 1.208 to 1.211 V; the amplifier's load mirror, widened since to 8/40 um for supply rejection, is the suspect; two bias kicks for the amplifier, tried at the named cause, did worse or gained nothing (doc/failures.md).
+     - Peak 1.213 to 1.237 V (worst at slow_cold, 3.6 V), row startup_overshoot met. In the CI run of commit 4fe48a2 it was 1.387 V at slow_cold, 2.5 V: ptat_gen sends the amplifier's bias only after the ramp, so at release the load mirror was still off and pg ran down unopposed. The start-up circuit now feeds 0.26 to 0.47 uA into the amplifier's bias while active (MPBS, 0.5/100 um); 1/20 and 0.5/40 um locked start-up in a relaxation at fast_hot, 3.6 V (doc/failures.md, Start-up overshoot back after the amplifier's fix).
    * - The same overshoot after supply events: dips to 1.6 V and 0.6 V (the start-up engages) and to 2.4 V (it does not)
      - Bench supply_dip, rows dip_overshoot and dip_settle, every corner at 2.5 and 3.6 V (CI run)
-     - Peak 1.229 V, back within 0.1% in 44.6 us at worst. The 1.6 V dip first gave 1.42 V at ff, 105 C, 2.5 V; the start-up now also holds while VDDA is less than a PMOS threshold above vref.
+     - Peak 1.231 V, back within 0.1% in 44.6 us at worst. The 1.6 V dip first gave 1.42 V at ff, 105 C, 2.5 V; the start-up now also holds while VDDA is less than a PMOS threshold above vref.
    * - Late VDDD with mismatch: 8 of 20 samples stopped with 'timestep too small'
      - Row vddd_late_mismatch, 20 samples at tt, 2.5 V (CI run)
-     - All 20 samples settle, in 36.6 to 37.9 us. The cause and the fix are in doc/failures.md (Late logic supply with mismatch).
+     - All 20 samples settle, in 35.4 to 37.2 us. The cause and the fix are in doc/failures.md (Late logic supply with mismatch).
    * - ptat_gen's spread goes into I_COMP about 15 times
      - ``make mismatch`` (doc/mismatch.md, commit 40a596d)
      - See row 8: TC after trim hardly follows I_COMP, so the 16 : 128 pair was not built.

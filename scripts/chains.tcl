@@ -6,22 +6,12 @@
 # all failed, with 'singular matrix' at the chains' inner nets), while the same netlist with each chain as one
 # device converges. LVS merges such series segments too, so the segments of a chain become one rppd of their
 # summed length, and each inner net's wiring capacitance goes to the chain end nearer to it.
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cell error_amp
-set source [file join $root build extracted $cell.spice]
 set target [file join $root build extracted_merged $cell.spice]
 
-puts "chains: extracting $cell"
-if {[catch {exec signoff extract [file join $root signoff $cell.toml] $cell 2>@1} output]} {
-    puts $output
-    error "chains: extraction of $cell failed"
-}
-if {![file exists $source]} {
-    error "chains: $source is missing"
-}
-set channel [open $source]
-set lines [split [read $channel] \n]
-close $channel
+set lines [netlist::extracted $root $cell chains]
 
 # Resistor segments and the nets that other devices use
 set ports {}

@@ -1,4 +1,4 @@
-# SPICE netlist reading for the wiring budgets
+# SPICE netlist reading
 
 namespace eval netlist {}
 
@@ -11,6 +11,16 @@ proc netlist::text {path} {
     set text [::read $channel]
     close $channel
     return $text
+}
+
+# Lines of a drawn cell's netlist as signoff extracts it
+proc netlist::extracted {root cell tag} {
+    puts "$tag: extracting $cell"
+    if {[catch {exec signoff extract [file join $root signoff $cell.toml] $cell 2>@1} output]} {
+        puts $output
+        error "$tag: extraction of $cell failed"
+    }
+    return [split [netlist::text [file join $root build extracted $cell.spice]] \n]
 }
 
 # Lines of a netlist with continuations joined and comments dropped

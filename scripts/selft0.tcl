@@ -3,22 +3,12 @@
 
 # Magic's extraction carries only the size of each npn13G2, so the kit's default selft=1 returns.
 # Its self-heating network stalls the start-up at zero current and cold, as in the schematic.
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cell npn_array
-set source [file join $root build extracted $cell.spice]
 set target [file join $root build extracted_selft0 $cell.spice]
 
-puts "selft0: extracting $cell"
-if {[catch {exec signoff extract [file join $root signoff $cell.toml] $cell 2>@1} output]} {
-    puts $output
-    error "selft0: extraction of $cell failed"
-}
-if {![file exists $source]} {
-    error "selft0: $source is missing"
-}
-set channel [open $source]
-set lines [split [read $channel] \n]
-close $channel
+set lines [netlist::extracted $root $cell selft0]
 
 # Each npn13G2 instance gets selft=0; shorted dummies are left out
 # A dummy with every terminal on one net carries no current and no charge, and the kit's VBIC model

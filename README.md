@@ -17,6 +17,8 @@ arkgap is a curvature-compensated 1.2 V bandgap reference for the 2.5 to 3.6 V a
                                    startup <------------------------------+     iref_gen <-- vref
 ```
 
+While vref is below its trip point, startup feeds vref, holds pg at a replica of the output device and speeds the amplifier's bias; it lets go once vref is up and VDDA has headroom above it.
+
 Leaf cells are xschem schematics under `xschem/`, most of them typed out by a generator script beside them (`gen_CELL.tcl`). The upper levels are hand-written SPICE: `spice/bgr_core.spice` (core, ladder and amplifier) and `spice/arkgap.spice` (the macro).
 
 ## Ports
@@ -48,27 +50,27 @@ Every bench of the whole circuit runs on the extracted netlists of these three c
 Every figure below comes from `signoff run signoff/arkgap.toml` at the corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 2.5 V, -40 C) and fast_hot (ff, 3.6 V, 105 C), with the drawn core extracted (npn_array, core_res, error_amp) and the other cells as schematics; signoff's status words "on the schematic" refer to those other cells. Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
 
 <!-- results: written by scripts/results.tcl -->
-From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of commit 4fe48a2 on 2026-12-24; that run ended SIGNOFF FAIL because startup_overshoot and vref_corners were not yet on the pending list, where they now stand.
+From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of commit 2286d83 on 2026-12-24, which ended SIGNOFF OPEN: every row of the built circuit is met, and the rows of the model and the register stand open in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Temperature coefficient after trim, box method, -40 to 105 C, extracted core | at most 15 | 7.3213 | ppm/C | fast_hot | 6.2847 | 7.3213 | met on the schematic |
-| Temperature coefficient after trim at typical (stretch) | at most 5 | 6.2847 | ppm/C | tt | 6.2847 | 6.2847 | missed on the schematic (stretch) |
-| Output error after trim at 27 C, every mismatch sample | at least -0.2, at most 0.2 | 0.038236 | % | tt sample 4 | -0.03365 | 0.038236 | met on the schematic |
-| Output error before trim at 27 C, reported only | no limit | 0.23788 | % | tt sample 1 | -2.8726 | 3.0175 | measured on the schematic (stretch) |
+| Temperature coefficient after trim, box method, -40 to 105 C, extracted core | at most 15 | 7.3213 | ppm/C | fast_hot | 6.2848 | 7.3213 | met on the schematic |
+| Temperature coefficient after trim at typical (stretch) | at most 5 | 6.2848 | ppm/C | tt | 6.2848 | 6.2848 | missed on the schematic (stretch) |
+| Output error after trim at 27 C, every mismatch sample | at least -0.2, at most 0.2 | -0.037602 | % | tt sample 17 | -0.037602 | 0.036153 | met on the schematic |
+| Output error before trim at 27 C, reported only | no limit | 0.23789 | % | tt sample 1 | -2.8726 | 3.0174 | measured on the schematic (stretch) |
 | Largest output step between adjacent trim codes | at most 1.2 | 0.92799 | mV | slow_cold temp=27 | 0.92748 | 0.92799 | met on the schematic |
 | Trim range below the output at the reset code | at least 1.5 | 4.8884 | % | slow_cold temp=27 | 4.8884 | 4.9282 | met on the schematic |
 | Trim range above the output at the reset code | at least 1.5 | 4.8284 | % | slow_cold temp=27 | 4.8284 | 4.8681 | met on the schematic |
 | Output voltage at the reset code, typical | at least 1.197, at most 1.203 | 1.2009 | V | tt | 1.2009 | 1.2009 | met on the schematic |
-| Output voltage at the reset code, every corner | at least 1.17, at most 1.23 |  | V |  |  |  | not measured |
-| Start-up to within 0.1% of final value, every mismatch sample at 2.5 V | at most 50 | 37.84 | us | tt vdd=2.5 sample 10 | 36.545 | 37.84 | met on the schematic |
-| Start-up to within 0.1% of final value, every corner | at most 50 | 39.714 | us | slow_cold vdd=2.5 | 30.331 | 39.714 | met on the schematic |
-| PTAT generator current within 1% of final value | at most 50 | 38.374 | us | slow_cold vdd=2.5 | 13.192 | 38.374 | met on the schematic |
-| Largest collector-emitter voltage of any npn, ramp and steady state | at most 1.5 | 0.77071 | V | slow_cold vdd=2.5 | 0.56382 | 0.77071 | met on the schematic |
-| Line regulation, 2.5 to 3.6 V | at most 2 | 0.0080867 | mV/V | slow_cold | 0.0080867 | 0.0080867 | met on the schematic |
-| Supply rejection at 10 kHz | at least 40 | 58.239 | dB | slow_cold | 58.239 | 61.663 | met on the schematic |
+| Output voltage at the reset code, every corner | at least 1.17, at most 1.23 | 1.205 | V | slow_cold | 1.1956 | 1.205 | met on the schematic |
+| Start-up to within 0.1% of final value, every mismatch sample at 2.5 V | at most 50 | 37.194 | us | tt vdd=2.5 sample 3 | 35.37 | 37.194 | met on the schematic |
+| Start-up to within 0.1% of final value, every corner | at most 50 | 37.676 | us | fast_hot vdd=2.5 | 28.303 | 37.676 | met on the schematic |
+| PTAT generator current within 1% of final value | at most 50 | 38.395 | us | slow_cold vdd=2.5 | 13.464 | 38.395 | met on the schematic |
+| Largest collector-emitter voltage of any npn, ramp and steady state | at most 1.5 | 0.76496 | V | slow_cold vdd=3.6 | 0.56402 | 0.76496 | met on the schematic |
+| Line regulation, 2.5 to 3.6 V | at most 2 | 0.0080865 | mV/V | slow_cold | 0.0080865 | 0.0080865 | met on the schematic |
+| Supply rejection at 10 kHz | at least 40 | 58.238 | dB | slow_cold | 58.238 | 61.662 | met on the schematic |
 | Supply current, normal mode | at most 90 | 37.025 | uA | tt | 37.025 | 37.025 | met on the schematic |
-| Output shift on entering test mode, untrimmed, 27 C | at most 0.5 | 0.033886 | mV | slow_cold temp=27 | 0.0036358 | 0.033886 | met on the schematic |
+| Output shift on entering test mode, untrimmed, 27 C | at most 0.5 | 0.034266 | mV | slow_cold temp=27 | 0.0036506 | 0.034266 | met on the schematic |
 | Temperature at which the rectified current turns on | at least 27 | 59.403 | C | fast_hot | 59.403 | 63.845 | met on the schematic |
 | Phase margin of the core loop, 5 pF load | at least 45 | 59.992 | deg | fast_hot | 59.992 | 63.735 | met on the schematic |
 | Gain margin of the core loop, 5 pF load | at least 10 | 19.766 | dB | slow_cold | 19.766 | 20.248 | met on the schematic |
@@ -87,13 +89,13 @@ From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of c
 | Curvature current at 27 C | at most 5 | 1.3725e-06 | nA | fast_hot | 1.1586e-06 | 1.3725e-06 | met on the schematic |
 | Curvature current at 105 C in test mode | at most 1 | 3.7797e-05 | nA | slow_cold | 3.6488e-05 | 3.7797e-05 | met on the schematic |
 | Output with the logic supply held at 0 V, which forces the reset code | at least 1.17, at most 1.23 | 1.205 | V | slow_cold vdd=2.5 | 1.1959 | 1.205 | met on the schematic |
-| Start-up with the logic supply held at 0 V | at most 50 | 39.71 | us | slow_cold vdd=2.5 | 37.08 | 39.71 | met on the schematic |
-| Start-up with the logic supply 20 us late | at most 50 | 39.709 | us | slow_cold vdd=2.5 | 37.07 | 39.709 | met on the schematic |
-| Start-up with the logic supply 20 us late, every mismatch sample | at most 50 | 37.85 | us | tt vdd=2.5 sample 10 | 36.55 | 37.85 | met on the schematic |
-| Highest output during start-up, at most 5% above 1.2 V | at most 1.26 | 1.3868 | V | slow_cold vdd=2.5 | 1.2101 | 1.3868 | missed on the schematic |
-| Supply rejection at 10 kHz at both supply ends of every corner | at least 40 | 58.239 | dB | slow_cold vdd=2.5 | 58.239 | 62.044 | met on the schematic |
-| Highest output after the return from a supply dip | at most 1.26 | 1.2288 | V | slow_cold vdd=2.5 | 1.2213 | 1.2288 | met on the schematic |
-| Return to within 0.1% of the output before the dips, after each return | at most 50 | 44.607 | us | slow_cold vdd=2.5 | 23.197 | 44.607 | met on the schematic |
+| Start-up with the logic supply held at 0 V | at most 50 | 37.676 | us | fast_hot vdd=2.5 | 36.342 | 37.676 | met on the schematic |
+| Start-up with the logic supply 20 us late | at most 50 | 37.69 | us | fast_hot vdd=2.5 | 36.35 | 37.69 | met on the schematic |
+| Start-up with the logic supply 20 us late, every mismatch sample | at most 50 | 37.208 | us | tt vdd=2.5 sample 3 | 35.37 | 37.208 | met on the schematic |
+| Highest output during start-up, at most 5% above 1.2 V | at most 1.26 | 1.2372 | V | slow_cold vdd=3.6 | 1.2127 | 1.2372 | met on the schematic |
+| Supply rejection at 10 kHz at both supply ends of every corner | at least 40 | 58.238 | dB | slow_cold vdd=2.5 | 58.238 | 62.043 | met on the schematic |
+| Highest output after the return from a supply dip | at most 1.26 | 1.2312 | V | slow_cold vdd=2.5 | 1.2209 | 1.2312 | met on the schematic |
+| Return to within 0.1% of the output before the dips, after each return | at most 50 | 44.591 | us | slow_cold vdd=2.5 | 23.256 | 44.591 | met on the schematic |
 <!-- end of results -->
 
 ## Use
@@ -119,16 +121,16 @@ You need ngspice, xschem, Magic, KLayout with its Python module, netgen, Tcl, ma
 
 Whole-circuit operating points converge by Newton from a guess that `scripts/guess.tcl` writes for every net: a line in temperature for each corner, picked by the logic supply that marks the corner, and a line in the trim code, with every logic node following the code's bits. Temperature sweeps are DC sweeps out from 27 C, so each point starts from the one before. The main job and the trim bench print each point with its CPU-seconds, and each sweep reports any operating point that needed gmin stepping. doc/failures.md gives the causes that were found and what is still open.
 
-Benchmark, from the CI run of commit 4fe48a2 (.ci/run on a fresh clone, 2026-12-24):
+Benchmark, from the CI run of commit 2286d83 (.ci/run on a fresh clone, 2026-12-24, with the sign-off running beside the main job on the same 8 cores):
 
 | Run | Points | CPU-s | CPU-s a point |
 | --- | --- | --- | --- |
-| main job, tt, -40 to 105 C every 5 C, and 27 C | 31 | 51 | 0.69 to 2.3, 4.65 for the first |
-| trim bench sweep, tt | 30 | 56 | at most 2.9 |
-| trim bench sweep, slow_cold | 30 | 91 | at most 4.9 (one point by gmin stepping) |
-| trim bench sweep, fast_hot | 30 | 63 | at most 3.2 |
+| main job, tt, -40 to 105 C every 5 C, and 27 C | 31 | 61 | 0.65 going down, 3.07 going up, 3.23 for the first |
+| trim bench sweep, tt | 30 | 69 | at most 3.36 |
+| trim bench sweep, slow_cold | 30 | 96 | at most 5.18 (one point by gmin stepping) |
+| trim bench sweep, fast_hot | 30 | 70 | at most 3.59 |
 
-The whole of CI took 35.7 minutes and 204 CPU-minutes, against 54 minutes and 252 CPU-minutes before these changes; 30 of those minutes are the output run at slow_cold, which hung (pending row vref_corners). `make` takes about a minute.
+The points going up (0.5 C steps) cost 3.07 to 3.59 CPU-s, a little over the 3 CPU-seconds aimed at, in a run that shared its cores with the sign-off. The whole of CI took 24.7 minutes and 154 CPU-minutes, against 54 minutes and 252 CPU-minutes before these changes. `make` takes about a minute.
 
 ## Documents
 

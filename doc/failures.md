@@ -80,6 +80,8 @@ Cause and fix, found by solving one op at a time with the fallbacks reported:
 
 The main job went from 13 minutes to 38 s (1.15 CPU-s a point at most, no point stepped), and line, psrr and loop_core at slow_cold now converge by Newton in 12 to 27 s a run. Still open: single operating points at ff, 105 C need dynamic gmin stepping (13 CPU-s) even from the exact solution as guess, with ngspice reporting a NaN on vdda during the stepping, which fits the same VBIC behaviour; and at ff the guess's straight line in the code misses codes near 0 and 127 by enough to need gmin stepping at 105 C. The sweeps report such points.
 
+A later search (commit 2286d83, the psrr deck of fast_hot with the fallbacks off) narrowed the open case without finding it. Newton fails from the guess at 75, 95 and 105 C and with the tt models at 105 C too, but converges at ff, 27 C in 7 s, so it follows temperature, not process. It fails just the same with the start-up circuit, the test multiplexer, the level shifters, the curvature blocks or iref_gen taken out, with the amplifier's shorted dummies left out, with each drawn cell as its schematic, with 1 Gohm on every decoder stack node and with KLU; and it fails with every node set to the solution that gmin stepping finds. Without gmin stepping ngspice falls into its transient operating point, which ends at vref 1.92 V, a point that is not a solution (Newton from it fails too, and lands at 1.19 V). With ptat_gen replaced by ideal current sources (and the blocks it feeds taken out), the rest of the circuit converges by Newton at ff, 105 C in 3 s, and ptat_gen alone, loaded by resistors, fails the same way even from its own solution as nodesets, with 3,000 iterations, with looser tolerances, and with its start-up devices, its output mirrors, its cascode bias or its rppd taken out or made ideal. So the cause is inside the PTAT loop or its devices' models at those conditions; it is not found yet. The benches keep gmin stepping there and report it.
+
 ## Trim codes by operating points at sf
 
 At sf and 2.5 V, the crossings' first trim-code check took an operating point at each code from the starting guess, and codes 7 and 63 failed through gmin stepping, source stepping and the transient operating point. The crossing bench now steps the code within one transient, which also exercises the level shifters as on the chip; code 0 returns to within 0.02 mV after code 127.
@@ -106,7 +108,7 @@ With the drawn error amplifier, no operating point at ff, 105 C and 3.6 V was fo
 
 ## Start-up overshoot back after the amplifier's fix
 
-In the CI run of commit 4fe48a2 the start-up peak was 1.387 V at ss, -40 C, 2.5 V and 1.266 V at tt, 3.6 V against 1.26 V, where the same benches gave 1.208 to 1.211 V before the error amplifier's load mirror went from 4/40 to 8/40 um and its wiring was rerouted (the mend was checked only at ss, -40 C, 3.6 V: 1.211 V). Node records of the whole circuit at ss, -40 C, 2.5 V showed the cause: ptat_gen sends the amplifier's 1 uA bias only once the supply ramp has ended, the bias node then took about 7 us to reach 0.94 V of its final 1.25 V, and when the start-up circuit released pg at 17.5 us the load mirror's gate (pm) was still at 2.25 V, so the mirror was off and nothing opposed the cascode's pull-down of pg: vref ran to 1.387 V before the mirror woke at 24 us. The wider mirror only moved that race. The start-up circuit now feeds 0.26 to 0.47 uA into the amplifier's bias while it is active (MPBS, 0.5/100 um, gated like MPINJ), from early in the ramp, so the bias and the mirror are near their final state at release: the peak is 1.213 to 1.237 V over the six corner runs, settling in 28 to 38 us, and 1.216 to 1.231 V after the supply dips. Kicks of 1/10 and 0.5/40 um had been tried and dropped before the mirror was widened (see Start-up overshoot). Here a first size of 1/20 um gave 1.230 V at ss, -40 C, 2.5 V, but at ff, 105 C, 3.6 V its current lifted the cascode gate through RN until the folding nodes reached the tail node, the input pair cut off and pg rose after every release: start-up locked in a relaxation between 0.35 and 0.9 V. 0.5/40 um locked the same way; 0.5/70 um (1.223 V) and 0.5/100 um did not. At ff, 105 C, 3.6 V the detector trips at about 0.55 V while the supply is still ramping, and vref falls back once before the second release; that was already so before this change, and it is why the fast start is kept small.
+In the CI run of commit 4fe48a2 the start-up peak was 1.387 V at ss, -40 C, 2.5 V and 1.266 V at tt, 3.6 V against 1.26 V, where the same benches gave 1.208 to 1.211 V before the error amplifier's load mirror went from 4/40 to 8/40 um and its wiring was rerouted (the mend was checked only at ss, -40 C, 3.6 V: 1.211 V). Node records of the whole circuit at ss, -40 C, 2.5 V showed the cause: ptat_gen sends the amplifier's 1 uA bias only once the supply ramp has ended, the bias node then took about 7 us to reach 0.94 V of its final 1.25 V, and when the start-up circuit released pg at 17.5 us the load mirror's gate (pm) was still at 2.25 V, so the mirror was off and nothing opposed the cascode's pull-down of pg: vref ran to 1.387 V before the mirror woke at 24 us. The wider mirror only moved that race. The start-up circuit now feeds 0.26 to 0.47 uA into the amplifier's bias while it is active (MPBS, 0.5/100 um, gated like MPINJ), from early in the ramp, so the bias and the mirror are near their final state at release: the peak is 1.213 to 1.237 V over the six corner runs, settling in 28 to 38 us, and 1.221 to 1.231 V after the supply dips. Kicks of 1/10 and 0.5/40 um had been tried and dropped before the mirror was widened (see Start-up overshoot). Here a first size of 1/20 um gave 1.230 V at ss, -40 C, 2.5 V, but at ff, 105 C, 3.6 V its current lifted the cascode gate through RN until the folding nodes reached the tail node, the input pair cut off and pg rose after every release: start-up locked in a relaxation between 0.35 and 0.9 V. 0.5/40 um locked the same way; 0.5/70 um (1.223 V) and 0.5/100 um did not. At ff, 105 C, 3.6 V the detector trips at about 0.55 V while the supply is still ramping, and vref falls back once before the second release; that was already so before this change, and it is why the fast start is kept small.
 
 ## Output bench stalled at ss, -40 C
 
@@ -114,4 +116,4 @@ The output bench (and supply and testmode, run the same way) began its 100 us tr
 
 ## CI time before and after
 
-Before: the CI run of commit 7d64f8d took 54 minutes and 252 CPU-minutes, the sign-off alone 2,463 s, the main job 13 minutes. After (CI run of commit 4fe48a2 on a fresh clone): 35.7 minutes and 204 CPU-minutes, the arkgap sign-off's spec check 2,018 s, of which 30 minutes are the hung output run at slow_cold; the main job took 51 CPU-s for its 31 points.
+Before: the CI run of commit 7d64f8d took 54 minutes and 252 CPU-minutes, the sign-off alone 2,463 s, the main job 13 minutes. The CI run of commit 4fe48a2 on a fresh clone took 35.7 minutes and 204 CPU-minutes, 30 of them the stalled output run at slow_cold. After the benches from the supply ramp started from rest (CI run of commit 2286d83 on a fresh clone): 24.7 minutes and 154 CPU-minutes; the main job took 61 CPU-s for its 31 points.
