@@ -50,7 +50,7 @@ Every bench of the whole circuit runs on the extracted netlists of these three c
 Every figure below comes from `signoff run signoff/arkgap.toml` at the corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 2.5 V, -40 C) and fast_hot (ff, 3.6 V, 105 C), with the drawn core extracted (npn_array, core_res, error_amp) and the other cells as schematics; signoff's status words "on the schematic" refer to those other cells. Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
 
 <!-- results: written by scripts/results.tcl -->
-From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of commit 2286d83 on 2026-12-24, which ended SIGNOFF OPEN: every row of the built circuit is met, and the rows of the model and the register stand open in signoff/pending.
+From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of commit 2286d83 on 2026-12-24, which ended SIGNOFF OPEN: every binding row of the built circuit is met (the stretch row for 5 ppm/C at typical is not), and the rows of the model and the register stand open in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
