@@ -1,12 +1,8 @@
 * arkgap start-up record
 
-* The deck defines the logic supply source; the supply ramps in 10 us.
-.include benches/design.spice
-.include benches/fixture.spice
-xdut vdda vddd 0 vref atest trim6 trim5 trim4 trim3 trim2 trim1 trim0 test_en arkgap
-Vsupply supply 0 pwl(0 0 10u {vdd})
+* The deck defines the logic supply source.
+.include benches/powerup.spice
 Vtest test_source 0 0
-.option method=gear reltol=1e-4
 
 .tran 20n 100u uic
 

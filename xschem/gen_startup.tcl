@@ -44,7 +44,7 @@ schematic::device nmos MNI2 {act detb vss vss 1u 1u} "act driver"
 schematic::device pmos MPINJ {vdda detb vref vdda 1u 10u} "feeds vref past the trip point: 6-16 uA"
 # The amplifier's 1 uA bias alone charged its long devices' gates too late: pg, released unopposed, overshot vref to 1.39 V.
 # Much more current lifts the cascode gate (bias) through RN until the input pair cuts off: at 1/20 um start-up locked in a relaxation at ff, 105 C, 3.6 V.
-schematic::device pmos MPBS {vdda detb bias vdda 0.5u 100u} "fast bias start: 0.26-0.47 uA, from early in the ramp, before ptat_gen runs"
+schematic::device pmos MPBS {vdda detb bias vdda 0.5u 100u} "fast bias start: 0.26-0.47 uA (lone device, ss -40 C 2.5 V to ff 105 C 3.6 V), early in the ramp"
 schematic::device pmos MPD {vdda x x vdda 11u 2u} "replica of the output device: pg no lower than a few uA of output"
 schematic::device pmos MPSW {x detb pg vdda 2u 0.5u} "joins pg to the replica while active"
 schematic::device nmos MNPD {x act vss vss 1u 100u} "replica bias: 1.5-4 uA"

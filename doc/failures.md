@@ -108,7 +108,7 @@ With the drawn error amplifier, no operating point at ff, 105 C and 3.6 V was fo
 
 ## Start-up overshoot back after the amplifier's fix
 
-In the CI run of commit 4fe48a2 the start-up peak was 1.387 V at ss, -40 C, 2.5 V and 1.266 V at tt, 3.6 V against 1.26 V, where the same benches gave 1.208 to 1.211 V before the error amplifier's load mirror went from 4/40 to 8/40 um and its wiring was rerouted (the mend was checked only at ss, -40 C, 3.6 V: 1.211 V). Node records of the whole circuit at ss, -40 C, 2.5 V showed the cause: ptat_gen sends the amplifier's 1 uA bias only once the supply ramp has ended, the bias node then took about 7 us to reach 0.94 V of its final 1.25 V, and when the start-up circuit released pg at 17.5 us the load mirror's gate (pm) was still at 2.25 V, so the mirror was off and nothing opposed the cascode's pull-down of pg: vref ran to 1.387 V before the mirror woke at 24 us. The wider mirror only moved that race. The start-up circuit now feeds 0.26 to 0.47 uA into the amplifier's bias while it is active (MPBS, 0.5/100 um, gated like MPINJ), from early in the ramp, so the bias and the mirror are near their final state at release: the peak is 1.213 to 1.237 V over the six corner runs, settling in 28 to 38 us, and 1.221 to 1.231 V after the supply dips. Kicks of 1/10 and 0.5/40 um had been tried and dropped before the mirror was widened (see Start-up overshoot). Here a first size of 1/20 um gave 1.230 V at ss, -40 C, 2.5 V, but at ff, 105 C, 3.6 V its current lifted the cascode gate through RN until the folding nodes reached the tail node, the input pair cut off and pg rose after every release: start-up locked in a relaxation between 0.35 and 0.9 V. 0.5/40 um locked the same way; 0.5/70 um (1.223 V) and 0.5/100 um did not. At ff, 105 C, 3.6 V the detector trips at about 0.55 V while the supply is still ramping, and vref falls back once before the second release; that was already so before this change, and it is why the fast start is kept small.
+In the CI run of commit 4fe48a2 the start-up peak was 1.387 V at ss, -40 C, 2.5 V and 1.266 V at tt, 3.6 V against 1.26 V, where the same benches gave 1.208 to 1.211 V before the error amplifier's load mirror went from 4/40 to 8/40 um and its wiring was rerouted (the mend was checked only at ss, -40 C, 3.6 V: 1.211 V). Node records of the whole circuit at ss, -40 C, 2.5 V showed the cause: ptat_gen sends the amplifier's 1 uA bias only once the supply ramp has ended, the bias node then took about 7 us to reach 0.94 V of its final 1.25 V, and when the start-up circuit released pg at 17.5 us the load mirror's gate (pm) was still at 2.25 V, so the mirror was off and nothing opposed the cascode's pull-down of pg: vref ran to 1.387 V before the mirror woke at 24 us. The wider mirror only moved that race. The start-up circuit now feeds 0.26 to 0.47 uA (the lone device at ss, -40 C, 2.5 V and ff, 105 C, 3.6 V) into the amplifier's bias while it is active (MPBS, 0.5/100 um, gated like MPINJ), from early in the ramp, so the bias and the mirror are near their final state at release: the peak is 1.213 to 1.237 V over the six corner runs, settling in 28 to 38 us, and 1.221 to 1.231 V after the supply dips. Kicks of 1/10 and 0.5/40 um had been tried and dropped before the mirror was widened (see Start-up overshoot). Here a first size of 1/20 um gave 1.230 V at ss, -40 C, 2.5 V, but at ff, 105 C, 3.6 V its current lifted the cascode gate through RN until the folding nodes reached the tail node, the input pair cut off and pg rose after every release: start-up locked in a relaxation between 0.35 and 0.9 V. 0.5/40 um locked the same way; 0.5/70 um (1.223 V) and 0.5/100 um did not. At ff, 105 C, 3.6 V the detector trips at about 0.55 V while the supply is still ramping, and vref falls back once before the second release; that was already so before this change, and it is why the fast start is kept small.
 
 ## Output bench stalled at ss, -40 C
 
