@@ -13,7 +13,8 @@ MISMATCH_CORES ?= 8
 CROSSINGS_CORES ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout extracted budgets rules mismatch pictures schematics guess main test signoff check clean npn selft crossings breakpoint_skew
+.PHONY: all netlists layout extracted budgets rules mismatch pictures schematics guess main test signoff check clean npn selft crossings breakpoint_skew \
+	model_parameters flow plots
 
 all: netlists layout main
 
@@ -86,6 +87,10 @@ pictures: layout
 		$(PYTHON_EXE) scripts/layout_png.py build/gds/$$cell.gds doc/img/$$cell.png || exit 1; \
 	done
 
+# Datasheet plots from runs of the whole reference (needs gnuplot with pngcairo)
+plots: netlists layout extracted
+	tclsh scripts/plots.tcl 2
+
 # Records too long for CI, with their results in doc/
 mismatch: netlists layout extracted
 	tclsh scripts/mismatch.tcl $(MISMATCH_CORES)
@@ -95,6 +100,17 @@ crossings: netlists
 
 breakpoint_skew: netlists
 	tclsh scripts/breakpoint_skew.tcl
+
+# Model parameters at typical for the register's bench, typed out by the model bench
+model_parameters: netlists layout extracted
+	rm -rf build/model_parameters
+	signoff sim signoff/arkgap.toml model --corner tt --samples 0 -j 1 --out build/model_parameters
+	cp build/model_parameters/spec/model/tt/arkgap_params.svh model/arkgap_params.svh
+
+# Test-access register through the stock flow, in build/tar_flow, and its picture
+flow:
+	tclsh flow/run.tcl
+	$(PYTHON_EXE) flow/layout_png.py build/tar_flow/results/ihp-sg13g2/tar/base/6_final.gds doc/img/tar.png
 
 # Project tests
 test:

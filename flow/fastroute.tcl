@@ -1,0 +1,5 @@
+# Global routing layers for the register
+
+# Each layer 30% held back; on this kit that, with tracks on the cells' grid, shortened detailed routing.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
