@@ -8,6 +8,9 @@ Vsupply supply 0 {vdd}
 Vlogic logic_source 0 {vddd}
 Vtest test_source 0 0
 
+* At the default reltol of 1e-3 an operating point can stop 0.1 mV or more from its solution
+.option reltol=1e-5
+
 * Both supply ends at the reset code and at both ends of the trim range
 * An operating point at each end; alterparam and reset move the guess with the supply and the code.
 * Each operating point is a plot of its own, so the low end is carried in a variable.

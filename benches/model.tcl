@@ -37,13 +37,6 @@ proc node_voltage {net} {
     return [string map {tguess temper} $value]
 }
 
-# Deck head with a tight Newton tolerance
-# At the default reltol of 1e-3 a DC sweep's diode voltages kept up to 0.2 mV of the previous point's solution,
-# which is close to the model's whole budget.
-proc head {title} {
-    return "[ngspice::head $title]\n.option reltol=1e-5"
-}
-
 # Empty guess for blocks that need none
 set no_guess [file join $folder no_guess.spice]
 set channel [open $no_guess w]
@@ -99,7 +92,7 @@ proc parameter {name value {figure {}} {scale 1}} {
 
 # Core resistors
 puts "model: core_res at $corner"
-set deck [head "arkgap model, core resistors"]
+set deck [ngspice::head "arkgap model, core resistors"]
 # Nets are named node_NET: 'lt' is an operator in ngspice's control language
 append deck "\n.param code=64\nxres node_vref node_vtop node_ra node_lt node_nb node_qb vss core_res\n"
 foreach net {vref vtop ra lt nb qb} {
@@ -136,7 +129,7 @@ puts "rppd_law_residual_ppm = [format %.4g [expr {$law_residual * 1e6}]]"
 puts "model: trim_ladder at $corner"
 proc ladder_sweep {name code supply} {
     global folder temps no_guess
-    set deck [head "arkgap model, trim ladder at code $code"]
+    set deck [ngspice::head "arkgap model, trim ladder at code $code"]
     append deck "\n.param code=$code\n"
     append deck "xladder vdda 0 t6 t5 t4 t3 t2 t1 t0 t6b t5b t4b t3b t2b t1b t0b lt nb ra qa trim_ladder\n"
     append deck "Vdda vdda 0 $supply\n"
@@ -201,7 +194,7 @@ puts "model: curvature chain at $corner"
 set chain_guess [block_guess chain {ip4 iiref ipl iref_sq iref_sub ivp} {xptat xiref xsub xsquare}]
 proc chain_sweep {name test} {
     global vdd temps chain_guess
-    set deck [head "arkgap model, curvature chain, test_en $test"]
+    set deck [ngspice::head "arkgap model, curvature chain, test_en $test"]
     append deck "\n.param code=64\n"
     append deck "xptat vdda 0 ip4 iamp iiref ivp ptat_gen\n"
     append deck "xiref vdda 0 vref iiref iref_sub iref_sq iref_gen\n"
@@ -287,7 +280,7 @@ parameter IB_RUN $ib_run npn_run_b_ua 1e6
 parameter IA_RUN $ia_run npn_run_a_ua 1e6
 proc npn_sweep {name scale} {
     global ia_run ib_run temps no_guess
-    set deck [head "arkgap model, npn pair at [expr {$scale * 100}]% of the core's currents"]
+    set deck [ngspice::head "arkgap model, npn pair at [expr {$scale * 100}]% of the core's currents"]
     append deck "\nxnpn qa qb vss npn_array\nVss vss 0 0\n"
     append deck "Bia 0 qa i = [expr {$scale * $ia_run}] * (temper + 273.15) / 300.15\n"
     append deck "Bib 0 qb i = [expr {$scale * $ib_run}] * (temper + 273.15) / 300.15\n"
@@ -337,7 +330,7 @@ close $source
 close $channel
 proc amp_sweep {name supply} {
     global vbe1_law bias_law load_27 temps amp_guess target
-    set deck [head "arkgap model, error amplifier at $supply V"]
+    set deck [ngspice::head "arkgap model, error amplifier at $supply V"]
     append deck "\n.param code=64\n"
     append deck "xamp vdda 0 b a ibias pg vref error_amp\nVdda vdda 0 $supply\n"
     lassign $vbe1_law c0 c1 c2 c3
@@ -436,7 +429,7 @@ set dut "xdut vdda vddd 0 vref atest trim6 trim5 trim4 trim3 trim2 trim1 trim0 t
 set guess [file join $root benches guess_full.spice]
 proc circuit {name code temps test} {
     global fixture dut guess
-    set deck [head "arkgap model comparison, code $code, test_en $test"]
+    set deck [ngspice::head "arkgap model comparison, code $code, test_en $test"]
     append deck "\n.include $fixture\n$dut\n"
     append deck "Vsupply supply 0 {vdd}\nVlogic logic_source 0 {vddd}\n"
     append deck "Vtest test_source 0 [expr {$test ? "{vddd}" : 0}]\n"

@@ -8,6 +8,9 @@ Vsupply supply 0 {vdd}
 Vlogic logic_source 0 {vddd}
 Vtest test_source 0 0
 
+* At the default reltol of 1e-3 an operating point can stop 0.1 mV or more from its solution
+.option reltol=1e-5
+
 * Codes 0 to 127, an operating point each: a DC sweep across a latch flip in the level shifters does not converge
 * alterparam and reset move the guess's logic nodes with the code
 .control

@@ -157,8 +157,10 @@ proc ngspice::temperature_columns {output temps expressions} {
 # guess is a file of .nodeset lines. setup holds control lines run before the sweep, such as an alter of a source.
 # Each point and its share of the sweep's CPU time are printed; operating points that needed gmin or source
 # stepping or the transient fallback are reported, and a point that was not printed fails the sweep.
+# Newton's tolerance is tightened: at the default reltol of 1e-3 a DC sweep's diode voltages kept up to
+# 0.2 mV of the previous point's solution, which moved the TC after trim by about 5%, at no saving of time.
 proc ngspice::temperature_sweep {name text temps expressions guess {setup {}}} {
-    set deck "$text\n.include $guess\n.control\n$setup\n[ngspice::temperature_points $temps $expressions]\n.endc\n"
+    set deck "$text\n.option reltol=1e-5\n.include $guess\n.control\n$setup\n[ngspice::temperature_points $temps $expressions]\n.endc\n"
     set output [ngspice::run $name $deck]
 
     # CPU time of each half, shared among its points

@@ -45,6 +45,14 @@ The core is drawn in Magic by one short Tcl script a cell (`layout/*.tcl`); `mak
 
 Every bench of the whole circuit runs on the extracted netlists of these three cells and on the schematics of the others. npn_array enters through the project's own extraction (`scripts/selft0.tcl`): Magic's extraction keeps only the size of each npn13G2, so it carries selft=0 back in as the schematic has it, and it leaves out the 28 shorted dummies, which LVS drops as well. `make budgets` checks the plan's wiring budgets on the extracted netlists and `make rules` measures the kit's LU.b and wide-metal spacing rules on each drawn cell.
 
+## Model, register and flow
+
+`model/arkgap.sv` is a real-number SystemVerilog model of the macro for your chip-level simulations (doc/model.md). It reads like the core equation, and every term is fitted from a run of the block that sets it. The model bench (`benches/model.tcl`) makes those block runs at each corner, writes the parameters, runs the model in Icarus and the whole circuit in ngspice over -40 to 105 C at the code that the model trims to, and prints the largest difference (row model_error). `make model_parameters` types out the committed typical set, `model/arkgap_params.svh`.
+
+The test-access register `rtl/tar.sv` shifts the test bit and the trim code in serially and copies them to the macro's pins on an update. Its self-checking bench and its reset test run in Icarus around the register and the model (`benches/tar_sim.tcl`), and `flow/run.tcl` takes it through the kit's stock OpenROAD flow at the slow and fast standard-cell corners with a 5% derate. doc/datasheet.md is the user guide of the whole IP: ports, power-up and reset, the register, the trim procedure, test mode, characteristics and curves.
+
+Planted faults, each a patch in `tests/faults/` that signoff applies to a copy: the level shifters' default of trim6 wired to the wrong output (row vddd_off_output), core_res drawn with Metal2 tracks too wide for the kit's wide-metal spacing (caught by the project's own kit-rule script), the mirror that subtracts I_REF in comp_sub drawn 7 um wide in place of 8 um (row comp_lift, and the model's I_COMP turn-on moves from about 78 to 41 C), and the register's reset word all zeros (row tar_failures).
+
 ## Results
 
 Every figure below comes from `signoff run signoff/arkgap.toml` at the corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 2.5 V, -40 C) and fast_hot (ff, 3.6 V, 105 C), with the drawn core extracted (npn_array, core_res, error_amp) and the other cells as schematics; signoff's status words "on the schematic" refer to those other cells. Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
@@ -100,7 +108,7 @@ From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of c
 
 ## Use
 
-You need ngspice, xschem, Magic, KLayout with its Python module, netgen, Tcl, make and the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every row of the specification and every drawn cell. It is a required tool: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
+You need ngspice, xschem, Magic, KLayout with its Python module, netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, default /opt/orfs/flow), Tcl, make and the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every row of the specification and every drawn cell. It is a required tool: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
 | Command | What it does |
 | --- | --- |
@@ -114,6 +122,9 @@ You need ngspice, xschem, Magic, KLayout with its Python module, netgen, Tcl, ma
 | `make mismatch` | the 30-sample record of TC after trim, written to `doc/mismatch.md` (outside CI) |
 | `make crossings`, `make breakpoint_skew` | the corner crossings (`doc/crossings.md`) and the early-breakpoint trim of the design review (outside CI) |
 | `make npn`, `make selft` | block runs recorded in the design review |
+| `make model_parameters` | types out the model's typical parameters, `model/arkgap_params.svh`, from the model bench at tt |
+| `make flow` | the register through the stock OpenROAD flow in `build/tar_flow`, and its picture `doc/img/tar.png` |
+| `make plots` | the datasheet's curves in `doc/img/` from runs of the whole circuit (needs gnuplot with its pngcairo terminal, Debian's gnuplot-nox; outside CI) |
 
 `.ci/run` installs what CI needs (Debian's tcl, tcllib and make, and the klayout module where the Python lacks it), builds the netlists and the drawn core, runs the main job on one core beside `make check`, and prints `signoff/pending`. It passes with an empty HOME.
 
@@ -134,6 +145,8 @@ The points going up (0.5 C steps) cost 3.07 to 3.59 CPU-s, a little over the 3 C
 
 ## Documents
 
+- `doc/datasheet.md`: the user guide and characteristics of the IP.
+- `doc/model.md`: the real-number model, its equations and the terms it leaves out.
 - `doc/design_review.rst`: the findings of the design reviews, with the run that covers each.
 - `doc/failures.md`: design failures met on the way, with cause and fix.
 - `doc/crossings.md`: each block's shortest bench at the corner crossings.

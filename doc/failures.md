@@ -117,3 +117,11 @@ The output bench (and supply and testmode, run the same way) began its 100 us tr
 ## CI time before and after
 
 Before: the CI run of commit 7d64f8d took 54 minutes and 252 CPU-minutes, the sign-off alone 2,463 s, the main job 13 minutes. The CI run of commit 4fe48a2 on a fresh clone took 35.7 minutes and 204 CPU-minutes, 30 of them the stalled output run at slow_cold. After the benches from the supply ramp started from rest (CI run of commit 2286d83 on a fresh clone): 24.7 minutes and 154 CPU-minutes; the main job took 61 CPU-s for its 31 points.
+
+## Newton's tolerance and the trimmed output
+
+The model bench's first run at typical gave a ΔVBE fit residual of 201 uV where the others were near 1 uV. The npn pair's DC sweep kept the solution of the point before: at 27 C, VBE of the 32-unit group was 0.61656 V coming down from an operating point and 0.61636 V going up from 20 C, and the operating point alone gave the higher value. At the default reltol of 1e-3 Newton stops once a step is below about 0.6 mV at these nodes, so the solution keeps up to 0.2 mV of its start. The whole circuit's trimmed sweep at typical gave 6.58 ppm/C at reltol 1e-5 against 6.28 ppm/C from the trim bench at 1e-3, with the same CPU time. Every temperature sweep (scripts/ngspice.tcl), the line bench and the trim code sweep now run at reltol 1e-5. The transients keep their own reltol of 1e-4.
+
+## Model at the fast corner
+
+The model's first cut tracked the circuit within 0.075 mV at tt and 0.034 mV at slow_cold, but 0.34 to 0.41 mV at fast_hot, growing with temperature below the breakpoint too. Node records of the whole circuit at ff, 105 C, 3.6 V showed the B string carrying 0.039% less current than R1 (0.01% at 27 C): the ladder's PMOS switches have their wells on vdda, and their junctions leak about 3.3 nA into the string at 105 C, which flows in the diodes but not in R2b. Holding the blocks at the core's own node voltages (from the operating-point guess) in place of fixed ones did not change it. The ladder run now measures the leakage into the string and the dummy pair (the current leaving nb and qa less the forced 5 uA), and the model subtracts it from the resistor currents: 0.061 mV at fast_hot. The first I_COMP fit, a square and a cube from the breakpoint of sqrt(I_COMP), missed the squarer's sharp turn-on by 10 nA at 80 C (0.15 mV). The fit now searches the turn-on temperature in 0.1 K steps for a cubic that starts there.
