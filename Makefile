@@ -110,7 +110,7 @@ model_parameters: netlists layout extracted
 # Test-access register through the stock flow, in build/tar_flow, and its picture
 flow:
 	tclsh flow/run.tcl
-	$(PYTHON_EXE) flow/layout_png.py build/tar_flow/results/ihp-sg13g2/tar/base/6_final.gds doc/img/tar.png
+	$(PYTHON_EXE) scripts/layout_png.py build/tar_flow/results/ihp-sg13g2/tar/base/6_final.gds doc/img/tar.png 480 480
 
 # Project tests
 test:

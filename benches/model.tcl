@@ -189,32 +189,34 @@ foreach {name values others} [list LEAK $leak $leak_other DLEAK $leak_dummy $lea
 }
 
 # Curvature chain: PTAT and reference currents, subtraction, squarer and test multiplexer
-# vref, vtop and the amplifier's bias node are held at the core's values; I_COMP is what vtop's source takes.
+# vtop and the amplifier's bias node are held at the core's values, vref at a level of the bench's choice,
+# because I_REF follows vref and moves the turn-on; I_COMP is what vtop's source takes.
 puts "model: curvature chain at $corner"
 set chain_guess [block_guess chain {ip4 iiref ipl iref_sq iref_sub ivp} {xptat xiref xsub xsquare}]
-proc chain_sweep {name test} {
+proc chain_sweep {name test level} {
     global vdd temps chain_guess
-    set deck [ngspice::head "arkgap model, curvature chain, test_en $test"]
+    set deck [ngspice::head "arkgap model, curvature chain, test_en $test, vref $level V"]
     append deck "\n.param code=64\n"
     append deck "xptat vdda 0 ip4 iamp iiref ivp ptat_gen\n"
     append deck "xiref vdda 0 vref iiref iref_sub iref_sq iref_gen\n"
     append deck "xsub vdda 0 ip4 iref_sub ipl comp_sub\n"
     append deck "xsquare vdda 0 ipl iref_sq vtop test su comp_square\n"
     append deck "xmux vdda 0 ivp test testb atest test_mux\n"
-    append deck "Vdda vdda 0 $vdd\nBref vref 0 v = [node_voltage vref]\n"
+    append deck "Vdda vdda 0 $vdd\nVref vref 0 $level\n"
     append deck "Bvtop vtop_source 0 v = [node_voltage vtop]\nVtop vtop_source vtop 0\n"
     append deck "Biamp iamp_source 0 v = [node_voltage iamp]\nViamp iamp_source iamp 0\nVsu su 0 0\n"
     append deck "Vtest test 0 [expr {$test * $vdd}]\nVtestb testb 0 [expr {(1 - $test) * $vdd}]\n"
     append deck "Ctester atest 0 10p\nRtester atest 0 10meg\n"
     return [ngspice::temperature_sweep $name $deck $temps {i(vtop) i(viamp) v(atest)} $chain_guess]
 }
-lassign [chain_sweep chain_normal 0] comp_normal bias_normal
-lassign [chain_sweep chain_test 1] comp_test bias_test atest_test
+set raised [expr {$target * 1.02}]
+lassign [chain_sweep chain_normal 0 $target] comp_normal bias_normal
+lassign [chain_sweep chain_raised 0 $raised] comp_raised
+lassign [chain_sweep chain_test 1 $target] comp_test bias_test atest_test
 
 # I_COMP: zero below its turn-on, a cubic in the distance above it
 # The squarer's offset makes I_COMP turn on sharply some 15 K above I_PL's breakpoint, so the turn-on
 # temperature is searched in 0.1 K steps for the least largest residual.
-set comp [lmap value $comp_normal {expr {abs($value)}}]
 proc cubic_from {origin x} {
     set distance [expr {max($x - $origin, 0.0) / 10.0}]
     return [list $distance [expr {$distance ** 2}] [expr {$distance ** 3}]]
@@ -224,35 +226,41 @@ proc comp_residual {origin coefficients x} {
     lassign $coefficients a1 a2 a3
     return [expr {$a1 * $first + $a2 * $second + $a3 * $third}]
 }
-set peak [tcl::mathfunc::max {*}$comp]
-set best {}
-for {set tenth 400} {$tenth <= 1000} {incr tenth} {
-    set origin [expr {$tenth / 10.0}]
-    set above_temps {}
-    set above_values {}
-    set below_residual 0.0
-    foreach temp $temps value $comp {
-        if {$temp > $origin} {
-            lappend above_temps $temp
-            lappend above_values $value
-        } else {
-            set below_residual [expr {max($below_residual, $value)}]
+proc comp_fit {temps comp} {
+    set best {}
+    for {set tenth 400} {$tenth <= 1000} {incr tenth} {
+        set origin [expr {$tenth / 10.0}]
+        set above_temps {}
+        set above_values {}
+        set below_residual 0.0
+        foreach temp $temps value $comp {
+            if {$temp > $origin} {
+                lappend above_temps $temp
+                lappend above_values $value
+            } else {
+                set below_residual [expr {max($below_residual, $value)}]
+            }
+        }
+        if {[llength $above_temps] < 4} {
+            continue
+        }
+        set coefficients [fit::linear $above_temps $above_values [list cubic_from $origin]]
+        set residual [expr {max($below_residual, [fit::residual $above_temps $above_values [list comp_residual $origin $coefficients]])}]
+        if {$best eq {} || $residual < [lindex $best 0]} {
+            set best [list $residual $origin $coefficients]
         }
     }
-    if {[llength $above_temps] < 4} {
-        continue
+    if {$best eq {}} {
+        error "I_COMP never turns on below 100 C"
     }
-    set coefficients [fit::linear $above_temps $above_values [list cubic_from $origin]]
-    set residual [expr {max($below_residual, [fit::residual $above_temps $above_values [list comp_residual $origin $coefficients]])}]
-    if {$best eq {} || $residual < [lindex $best 0]} {
-        set best [list $residual $origin $coefficients]
-    }
+    return $best
 }
-if {$best eq {}} {
-    error "I_COMP never turns on below 100 C"
-}
-lassign $best comp_fit_residual turn_on comp_law
+set comp [lmap value $comp_normal {expr {abs($value)}}]
+lassign [comp_fit $temps $comp] comp_fit_residual turn_on comp_law
+lassign [comp_fit $temps [lmap value $comp_raised {expr {abs($value)}}]] raised_residual raised_turn_on
 parameter T_ON $turn_on comp_turn_on_c
+parameter VREF_CHAIN $target
+parameter T_ON_V [expr {($raised_turn_on - $turn_on) / ($raised - $target)}] comp_turn_on_k_per_v
 parameter ICOMP_1 [expr {[lindex $comp_law 0] / 10.0}] icomp_linear_na_per_k 1e9
 parameter ICOMP_2 [expr {[lindex $comp_law 1] / 100.0}] icomp_square_pa_per_k2 1e12
 parameter ICOMP_3 [expr {[lindex $comp_law 2] / 1000.0}] icomp_cube_fa_per_k3 1e15

@@ -24,8 +24,8 @@ module arkgap (
     real rppd, r1, r2a, r2b, rt, rb, rladder, rdummy;
     real error, leak, dummy_leak;
     real ia, ib, ia_run, ib_run;
-    real vbe1, dvbe, vtop;
-    real icomp, vptat;
+    real vbe1, dvbe, vtop, vcore, vout;
+    real icomp, t_on, vptat;
 
     always @* begin
         dt = temp - T_RUN;
@@ -66,18 +66,25 @@ module arkgap (
         vbe1 = VBE1_0 + VBE1_1 * dt + VBE1_2 * dt * dt + VBE1_3 * dt * dt * dt
              + (N1_0 + N1_1 * dt) * vt * $ln(ia / ia_run);
 
-        // Curvature current: a cubic above its turn-on, off in test mode
-        if (test_en) begin
-            icomp = 0.0;
-        end else if (temp > T_ON) begin
-            icomp = ICOMP_FLOOR + ICOMP_1 * (temp - T_ON) + ICOMP_2 * (temp - T_ON) ** 2 + ICOMP_3 * (temp - T_ON) ** 3;
-        end else begin
-            icomp = ICOMP_FLOOR;
-        end
-
-        // Core top and output
+        // Core top and output without the curvature current
         vtop = vbe1 + (r2a + rdummy) * (ia - dummy_leak);
-        vref = vtop * (1.0 + rt / rb) + rt * (ia - dummy_leak + ib - leak + icomp);
+        vcore = vtop * (1.0 + rt / rb) + rt * (ia - dummy_leak + ib - leak);
+
+        // Curvature current: a cubic above its turn-on, which I_REF moves with vref; off in test mode
+        vout = vcore;
+        repeat (2) begin
+            t_on = T_ON + T_ON_V * (vout - VREF_CHAIN);
+            if (test_en) begin
+                icomp = 0.0;
+            end else if (temp > t_on) begin
+                icomp = ICOMP_FLOOR + ICOMP_1 * (temp - t_on) + ICOMP_2 * (temp - t_on) ** 2
+                      + ICOMP_3 * (temp - t_on) ** 3;
+            end else begin
+                icomp = ICOMP_FLOOR;
+            end
+            vout = vcore + rt * icomp;
+        end
+        vref = vout;
 
         // Test output: V_PTAT in test mode, nothing otherwise
         vptat = VPTAT_0 + VPTAT_1 * dt + VPTAT_2 * dt * dt;

@@ -88,20 +88,7 @@ foreach {label conditions row source} $characteristics {
 }
 
 # Replace the section between the markers
-set path [file join $root doc datasheet.md]
-set channel [open $path]
-set text [read $channel]
-close $channel
-set begin "<!-- characteristics: written by scripts/datasheet.tcl -->"
-set end "<!-- end of characteristics -->"
-set first [string first $begin $text]
-set last [string first $end $text]
-if {$first < 0 || $last < $first} {
-    error "doc/datasheet.md has no characteristics markers"
-}
-set section "$begin\nFrom $run.\n\n$table"
-set text "[string range $text 0 [expr {$first - 1}]]$section[string range $text $last end]"
-set channel [open $path w]
-puts -nonewline $channel $text
-close $channel
+source [file join $root scripts markers.tcl]
+markers::replace [file join $root doc datasheet.md] "<!-- characteristics: written by scripts/datasheet.tcl -->" \
+    "<!-- end of characteristics -->" "From $run.\n\n$table"
 puts "datasheet: characteristics from $values_path"

@@ -17,20 +17,7 @@ if {![string match "| Row | Limit | Worst |*" $rows]} {
 }
 
 # Replace the section between the markers
-set readme [file join $root README.md]
-set channel [open $readme]
-set text [read $channel]
-close $channel
-set begin "<!-- results: written by scripts/results.tcl -->"
-set end "<!-- end of results -->"
-set first [string first $begin $text]
-set last [string first $end $text]
-if {$first < 0 || $last < $first} {
-    error "README.md has no results markers"
-}
-set section "$begin\nFrom $run.\n\n$rows\n"
-set text "[string range $text 0 [expr {$first - 1}]]$section[string range $text $last end]"
-set channel [open $readme w]
-puts -nonewline $channel $text
-close $channel
+source [file join $root scripts markers.tcl]
+markers::replace [file join $root README.md] "<!-- results: written by scripts/results.tcl -->" "<!-- end of results -->" \
+    "From $run.\n\n$rows\n"
 puts "results: README.md table from $table"

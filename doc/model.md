@@ -29,7 +29,7 @@ With T the temperature in C, dT = T - 27 and VT = kT/q:
 | leakage into the B string and the dummy pair | cubic in dT, scaled by vdda | trim_ladder, current leaving nb and qa less the forced 5 uA |
 | amplifier error e = A - B | quadratic in dT, linear in vdda | error_amp in a bench loop into the core's load, at the core's common mode |
 | VBE1, ΔVBE | cubics in dT at the run currents, plus n VT ln(I / I_run) for each group, n linear in dT | npn_array at the core's branch currents and 10% above |
-| I_COMP | zero below T_ON, a cubic in T - T_ON above it; 0 in test mode | ptat_gen, iref_gen, comp_sub and comp_square with vref, vtop and the bias node held |
+| I_COMP | zero below T_ON, a cubic in T - T_ON above it, T_ON moved by vref through I_REF; 0 in test mode | ptat_gen, iref_gen, comp_sub and comp_square with vtop and the bias node held, vref at 1.2 V and 2% above |
 | atest | quadratic in dT | the same chain with test_en set, into the tester's 10 Mohm |
 
 The diode currents I_B (in R1) and I_A (in Q1) are solved by fixed-point iteration:
@@ -42,6 +42,8 @@ and then
 - VTOP = VBE1 + (R2a + R_dummy)(I_A - I_leak,A)
 - vref = VTOP (1 + Rt/Rb) + Rt (I_A - I_leak,A + I_B - I_leak,B + I_COMP)
 
+where I_COMP turns on at T_ON + T_ON_V (vref - 1.2 V), solved twice with vref.
+
 ## How the parameters are made
 
 The model bench (`benches/model.tcl`, bench `model`) runs the blocks above at the corner that it is given, on the same netlists as every other bench (the drawn core extracted), fits the parameters and writes `arkgap_params.svh`. It then runs the model in Icarus at all 128 codes at 27 C and takes the code nearest 1.2 V, as a tester would. It compares the model with the whole circuit at 27 C first (codes 0, 64, 127, that code, and test mode), then over -40 to 105 C in 5 C steps at that code. It prints the largest difference as `error_mv` and every fitted parameter as a figure. Its temperature sweeps, as every temperature sweep and DC bench of the whole circuit, use reltol = 1e-5, because at the default 1e-3 a DC sweep's diode voltages kept up to 0.2 mV of the previous point's solution.
@@ -51,10 +53,10 @@ The model bench (`benches/model.tcl`, bench `model`) runs the blocks above at th
 | Term | Size at vref | Where it was seen |
 | --- | --- | --- |
 | Each resistor's own temperature law in place of one rppd law (fit residual 48 to 58 ppm) | under 0.03 mV | core_res figure rppd_law_residual_ppm |
-| The curvature chain's I_COMP against the whole circuit's (held node voltages in place of the live ones) | up to 0.06 mV at 90 to 105 C | fast_hot: 119.6 nA in the chain, 116.4 nA in the circuit at 105 C |
-| A rest at the cold end of the fast corner, whose cause was not isolated | up to 0.04 mV at -40 C | model bench at fast_hot |
+| The curvature chain against the whole circuit: vtop and the bias node held at the guess, the cubic's shape taken at 1.2 V | up to 0.04 mV from 80 to 105 C | model bench, each corner |
+| A rest that grows towards -40 C, whose cause was not isolated | 0.023 to 0.042 mV at -40 C | model bench, each corner |
 | The amplifier's error in the bench loop against the core | about 0.02 mV | fast_hot at 105 C: -5.9 uV against -7.9 uV at the inputs |
 | Ladder nonlinearity (0.05 to 0.24 ohm) | under 0.004 mV | trim_ladder figure ladder_nonlinearity_ohm |
 | Fit residuals of VBE1 and ΔVBE (under 2 and 1 uV) | under 0.01 mV | npn figures vbe1_fit_residual_uv, dvbe_fit_residual_uv |
 
-These add up to about 0.16 mV at the worst, and the bench's own comparison of all of them together is the model row. The model also has no dynamics (start-up, settling, supply rejection against frequency, noise), no mismatch (its parameters are those of a corner, without samples), no output impedance or load on vref and atest, and no logic supply: with VDDD low the macro forces code 64 and test_en 0 itself, which your register's reset gives the model too.
+These add up to about 0.15 mV at the worst, and the bench's own comparison of all of them together is the model row. The model also has no dynamics (start-up, settling, supply rejection against frequency, noise), no mismatch (its parameters are those of a corner, without samples), no output impedance or load on vref and atest, and no I_COMP shape away from the trimmed code (the bench compares codes 0 and 127 at 27 C only, where I_COMP is a few fA), and no logic supply: with VDDD low the macro forces code 64 and test_en 0 itself, which your register's reset gives the model too.
