@@ -86,7 +86,7 @@ Min and max are over the three corners of the specification: tt (3.3 V, 27 C), s
 <!-- characteristics: written by scripts/datasheet.tcl -->
 <!-- end of characteristics -->
 
-The output noise is an estimate from .noise about the operating point, because ngspice's devices are silent in transient. At tt it is 542 nV/√Hz at 10 kHz, 19.7 µV rms from 0.1 to 10 Hz and 175 µV rms from 10 Hz to 100 kHz, and over the three corners 17.3 to 22.4 µV rms from 0.1 to 10 Hz (the plot run of commit a326425).
+The output noise is an estimate from .noise about the operating point, because ngspice's devices are silent in transient. At tt it is 542 nV/√Hz at 10 kHz, 19.7 µV rms from 0.1 to 10 Hz and 175 µV rms from 10 Hz to 100 kHz, and over the three corners 17.3 to 22.4 µV rms from 0.1 to 10 Hz (the plot run of commit 0856748).
 
 ## Curves
 
