@@ -58,17 +58,17 @@ Planted faults, each a patch in `tests/faults/` that signoff applies to a copy: 
 Every figure below comes from `signoff run signoff/arkgap.toml` at the corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 2.5 V, -40 C) and fast_hot (ff, 3.6 V, 105 C), with the drawn core extracted (npn_array, core_res, error_amp) and the other cells as schematics; signoff's status words "on the schematic" refer to those other cells. Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
 
 <!-- results: written by scripts/results.tcl -->
-From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of commit 2286d83 on 2026-12-24, which ended SIGNOFF OPEN: every binding row of the built circuit is met (the stretch row for 5 ppm/C at typical is not), and the rows of the model and the register stand open in signoff/pending.
+From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of commit d25abf2 on 2026-12-24, which ended SIGNOFF PASS: every binding row is met, and the stretch row for 5 ppm/C at typical is printed as missed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Temperature coefficient after trim, box method, -40 to 105 C, extracted core | at most 15 | 7.3213 | ppm/C | fast_hot | 6.2848 | 7.3213 | met on the schematic |
-| Temperature coefficient after trim at typical (stretch) | at most 5 | 6.2848 | ppm/C | tt | 6.2848 | 6.2848 | missed on the schematic (stretch) |
-| Output error after trim at 27 C, every mismatch sample | at least -0.2, at most 0.2 | -0.037602 | % | tt sample 17 | -0.037602 | 0.036153 | met on the schematic |
-| Output error before trim at 27 C, reported only | no limit | 0.23789 | % | tt sample 1 | -2.8726 | 3.0174 | measured on the schematic (stretch) |
-| Largest output step between adjacent trim codes | at most 1.2 | 0.92799 | mV | slow_cold temp=27 | 0.92748 | 0.92799 | met on the schematic |
-| Trim range below the output at the reset code | at least 1.5 | 4.8884 | % | slow_cold temp=27 | 4.8884 | 4.9282 | met on the schematic |
-| Trim range above the output at the reset code | at least 1.5 | 4.8284 | % | slow_cold temp=27 | 4.8284 | 4.8681 | met on the schematic |
+| Temperature coefficient after trim, box method, -40 to 105 C, extracted core | at most 15 | 7.5959 | ppm/C | fast_hot | 6.5526 | 7.5959 | met on the schematic |
+| Temperature coefficient after trim at typical (stretch) | at most 5 | 6.5526 | ppm/C | tt | 6.5526 | 6.5526 | missed on the schematic (stretch) |
+| Output error after trim at 27 C, every mismatch sample | at least -0.2, at most 0.2 | 0.037128 | % | tt sample 4 | -0.033442 | 0.037128 | met on the schematic |
+| Output error before trim at 27 C, reported only | no limit | 0.23789 | % | tt sample 1 | -2.8726 | 3.0105 | measured on the schematic (stretch) |
+| Largest output step between adjacent trim codes | at most 1.2 | 0.93428 | mV | slow_cold temp=27 | 0.93368 | 0.93428 | met on the schematic |
+| Trim range below the output at the reset code | at least 1.5 | 4.8658 | % | slow_cold temp=27 | 4.8658 | 4.9054 | met on the schematic |
+| Trim range above the output at the reset code | at least 1.5 | 4.8462 | % | slow_cold temp=27 | 4.8462 | 4.8856 | met on the schematic |
 | Output voltage at the reset code, typical | at least 1.197, at most 1.203 | 1.2009 | V | tt | 1.2009 | 1.2009 | met on the schematic |
 | Output voltage at the reset code, every corner | at least 1.17, at most 1.23 | 1.205 | V | slow_cold | 1.1956 | 1.205 | met on the schematic |
 | Start-up to within 0.1% of final value, every mismatch sample at 2.5 V | at most 50 | 37.194 | us | tt vdd=2.5 sample 3 | 35.37 | 37.194 | met on the schematic |
@@ -79,21 +79,21 @@ From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of c
 | Supply rejection at 10 kHz | at least 40 | 58.238 | dB | slow_cold | 58.238 | 61.662 | met on the schematic |
 | Supply current, normal mode | at most 90 | 37.025 | uA | tt | 37.025 | 37.025 | met on the schematic |
 | Output shift on entering test mode, untrimmed, 27 C | at most 0.5 | 0.034266 | mV | slow_cold temp=27 | 0.0036506 | 0.034266 | met on the schematic |
-| Temperature at which the rectified current turns on | at least 27 | 59.403 | C | fast_hot | 59.403 | 63.845 | met on the schematic |
+| Temperature at which the rectified current turns on | at least 27 | 59.41 | C | fast_hot | 59.41 | 63.844 | met on the schematic |
 | Phase margin of the core loop, 5 pF load | at least 45 | 59.992 | deg | fast_hot | 59.992 | 63.735 | met on the schematic |
 | Gain margin of the core loop, 5 pF load | at least 10 | 19.766 | dB | slow_cold | 19.766 | 20.248 | met on the schematic |
 | Phase margin of the reference-current loop | at least 45 | 53 | deg | tt | 53 | 53.553 | met on the schematic |
 | Gain margin of the reference-current loop | at least 10 | 14.233 | dB | fast_hot | 14.233 | 14.592 | met on the schematic |
-| Model against transistors, output over -40 to 105 C | at most 0.5 |  | mV |  |  |  | not measured |
-| Self-checking bench failures | at most 0 |  | count |  |  |  | not measured |
-| Outputs unknown after reset | at most 0 |  | count |  |  |  | not measured |
-| Worst setup or hold slack, slow corner | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations after detailed route | at most 0 |  | count |  |  |  | not measured |
-| Smallest step between adjacent trim codes; a negative one is a non-monotonic code | at least 0 | 0.90791 | mV | slow_cold temp=27 | 0.90791 | 0.91693 | met on the schematic |
+| Model against transistors, output over -40 to 105 C | at most 0.5 | 0.042426 | mV | fast_hot | 0.027796 | 0.042426 | met on the schematic |
+| Self-checking bench failures | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Worst setup or hold slack, slow corner | at least 0 | 0.399 | ns | tt | 0.399 | 0.399 | met |
+| Worst setup or hold slack, fast corner | at least 0 | 0.137 | ns | tt | 0.137 | 0.137 | met |
+| Routing violations after detailed route | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Smallest step between adjacent trim codes; a negative one is a non-monotonic code | at least 0 | 0.91236 | mV | fast_hot temp=27 | 0.91236 | 0.91287 | met on the schematic |
 | Line regulation at trim code 0 | at most 2 | 0.011077 | mV/V | slow_cold | 0.011077 | 0.011077 | met on the schematic |
 | Line regulation at trim code 127 | at most 2 | 0.013728 | mV/V | slow_cold | 0.013728 | 0.013728 | met on the schematic |
-| Output raised by the curvature current at 105 C, normal against test mode | at least 1.5, at most 2.5 | 1.5843 | mV | slow_cold | 1.5843 | 1.9193 | met on the schematic |
+| Output raised by the curvature current at 105 C, normal against test mode | at least 1.5, at most 2.5 | 1.5849 | mV | slow_cold | 1.5849 | 1.9197 | met on the schematic |
 | Curvature current at 27 C | at most 5 | 1.3725e-06 | nA | fast_hot | 1.1586e-06 | 1.3725e-06 | met on the schematic |
 | Curvature current at 105 C in test mode | at most 1 | 3.7797e-05 | nA | slow_cold | 3.6488e-05 | 3.7797e-05 | met on the schematic |
 | Output with the logic supply held at 0 V, which forces the reset code | at least 1.17, at most 1.23 | 1.205 | V | slow_cold vdd=2.5 | 1.1959 | 1.205 | met on the schematic |
@@ -132,16 +132,18 @@ You need ngspice, xschem, Magic, KLayout with its Python module, netgen, Icarus 
 
 Whole-circuit operating points converge by Newton from a guess that `scripts/guess.tcl` writes for every net: a line in temperature for each corner, picked by the logic supply that marks the corner, and a line in the trim code, with every logic node following the code's bits. Temperature sweeps are DC sweeps out from 27 C, so each point starts from the one before. The main job and the trim bench print each point with its CPU-seconds, and each sweep reports any operating point that needed gmin stepping. doc/failures.md gives the causes that were found and what is still open.
 
-Benchmark, from the CI run of commit 2286d83 (.ci/run on a fresh clone, 2026-12-24, with the sign-off running beside the main job on the same 8 cores):
+Benchmark, from the CI run of commit d25abf2 (.ci/run on a fresh clone, 2026-12-24, with the sign-off running beside the main job on the same 8 cores). Every temperature sweep runs at reltol 1e-5 (doc/failures.md, Newton's tolerance and the trimmed output).
 
 | Run | Points | CPU-s | CPU-s a point |
 | --- | --- | --- | --- |
-| main job, tt, -40 to 105 C every 5 C, and 27 C | 31 | 61 | 0.65 going down, 3.07 going up, 3.23 for the first |
-| trim bench sweep, tt | 30 | 69 | at most 3.36 |
-| trim bench sweep, slow_cold | 30 | 96 | at most 5.18 (one point by gmin stepping) |
-| trim bench sweep, fast_hot | 30 | 70 | at most 3.59 |
+| main job, tt, -40 to 105 C every 5 C, and 27 C | 31 | 55 | 0.66 going down, 2.67 going up, 2.70 for the first |
+| trim bench sweep, tt | 30 | 62 | at most 2.91 |
+| trim bench sweep, slow_cold | 30 | 95 | at most 5.07 (one point by gmin stepping) |
+| trim bench sweep, fast_hot | 30 | 52 | at most 2.50 |
+| model bench, block runs and whole circuit, tt, slow_cold, fast_hot | | 95, 127, 91 | |
+| register flow, synthesis to routed GDS and timing | | 54 s of run time | |
 
-The points going up (0.5 C steps) cost 3.07 to 3.59 CPU-s, a little over the 3 CPU-seconds aimed at, in a run that shared its cores with the sign-off. The whole of CI took 24.7 minutes and 154 CPU-minutes, against 54 minutes and 252 CPU-minutes before these changes. `make` takes about a minute.
+The whole of CI took 27.2 minutes, against 24.7 minutes for the CI run of commit 2286d83, which had no model, register or flow, and 54 minutes before the operating points were mended. `make` takes about a minute.
 
 ## Documents
 

@@ -1,6 +1,6 @@
 # arkgap datasheet
 
-arkgap is a curvature-compensated 1.2 V bandgap reference for the 2.5 to 3.6 V analog rail of a radio transceiver on IHP SG13G2. A core of diode-connected npn13G2 devices in a 1 : 8 density ratio is held balanced by a folded-cascode amplifier with a PMOS output device, and a resistive divider scales the core to 1.2 V into up to 5 pF. Above about 80 C a rectified and squared current, max(0, 4 I_PTAT - I_REF)² / I_REF, is sunk from the core top to flatten the hot end. A 7-bit rppd ladder trims the output once at 27 C. The trim code and the test-mode bit come from a 1.2 V serial test-access register, which you place in your logic domain, and are level-shifted inside the macro.
+arkgap is a curvature-compensated 1.2 V bandgap reference for the 2.5 to 3.6 V analog rail of a radio transceiver on IHP SG13G2. A core of diode-connected npn13G2 devices in a 1 : 8 density ratio is held balanced by a folded-cascode amplifier with a PMOS output device, and a resistive divider scales the core to 1.2 V into up to 5 pF. A rectified current, max(0, 4 I_PTAT - I_REF), turns on near 60 C, and its square over I_REF, offset so that it starts near 80 C, is sunk from the core top to flatten the hot end. A 7-bit rppd ladder trims the output once at 27 C. The trim code and the test-mode bit come from a 1.2 V serial test-access register, which you place in your logic domain, and are level-shifted inside the macro.
 
 ```
   tck, tdi, tupd, trst_n (VDDD)
@@ -53,7 +53,7 @@ The reference starts by itself from a supply ramp of 10 us, and settles within 0
 | tck | stopped while trst_n is released; the flow does not time a clock edge against the release |
 | first write | after the release |
 
-A reset released above 1.08 V would hold the register in reset at the bottom of the VDDD range, and one released below 0.7 V would let the register's power-up state reach the trim pins. The register's reset test (`benches/tar_reset_tb.sv`) runs this sequence with releases at 0.85, 0.925 and 1.0 V on VDDD ramps to 1.08 and 1.32 V.
+A reset that is not yet asserted when VDDD passes 0.7 V lets the register's power-up state reach the trim pins once the detector lets go, and one released above 1.08 V holds the register in reset at the bottom of the VDDD range. The register's reset test (`benches/tar_reset_tb.sv`) runs this sequence with releases at 0.85, 0.925 and 1.0 V on VDDD ramps to 1.08 and 1.32 V.
 
 ## Writing the register
 
@@ -73,7 +73,7 @@ Trim each die once at 27 C:
 3. Compare the result and the code above it, and keep the one nearer 1.2 V.
 4. Store the code in your trim memory and write it after every power-up.
 
-A step of the code moves vref by 0.91 to 0.93 mV, and the range is about -4.9% to +4.8% around the reset code (see the table below), against a 27 C spread of -2.9% to +3.0% over the mismatch samples. The code is a pure PTAT correction, so errors proportional to absolute temperature are removed over the whole range. The model (`doc/model.md`) predicts the code at each corner.
+A step of the code moves vref by 0.91 to 0.93 mV, and the range is about -4.9% to +4.9% around the reset code (see the table below), against a 27 C spread of -2.9% to +3.0% over the mismatch samples. The code is a pure PTAT correction, so errors proportional to absolute temperature are removed over the whole range. The model (`doc/model.md`) predicts the code at each corner.
 
 ## Test mode
 
@@ -84,6 +84,34 @@ With test_en = 1 the curvature current is switched off and atest carries V_PTAT,
 Min and max are over the three corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 2.5 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 105 C, bcs passives), and over mismatch samples where noted. Typ is tt without mismatch. Every bench of the whole circuit runs with the drawn core extracted and the other cells as schematics.
 
 <!-- characteristics: written by scripts/datasheet.tcl -->
+From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of commit d25abf2 on 2026-12-24, which ended SIGNOFF PASS: every binding row is met, and the stretch row for 5 ppm/C at typical is printed as missed.
+
+| Characteristic | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Output at the reset code (64) | 3 corners | 1.196 | 1.201 | 1.205 | V | transistors, drawn core extracted |
+| Error before trim | 27 C, mismatch | -2.873 |  | 3.011 | % | transistors, drawn core extracted, 20 to 30 mismatch samples |
+| Error after trim | 27 C, mismatch | -0.03344 |  | 0.03713 | % | transistors, drawn core extracted, 20 to 30 mismatch samples |
+| Temperature coefficient after trim | -40 to 105 C, box | 6.553 | 6.553 | 7.596 | ppm/C | transistors, drawn core extracted |
+| Largest trim step | 27 C | 0.9337 | 0.934 | 0.9343 | mV | transistors, drawn core extracted |
+| Smallest trim step | 27 C | 0.9124 | 0.9126 | 0.9129 | mV | transistors, drawn core extracted |
+| Trim range below the reset code | 27 C | 4.866 | 4.891 | 4.905 | % | transistors, drawn core extracted |
+| Trim range above the reset code | 27 C | 4.846 | 4.871 | 4.886 | % | transistors, drawn core extracted |
+| Line regulation | 2.5 to 3.6 V, ss, -40 C | 0.008086 |  | 0.008086 | mV/V | transistors, drawn core extracted |
+| Supply rejection at 10 kHz | 2.5 and 3.6 V | 58.24 | 59.61 | 62.04 | dB | transistors, drawn core extracted |
+| Supply current | tt, 3.3 V | 37.02 | 37.02 | 37.02 | uA | transistors, drawn core extracted |
+| Start-up to 0.1% | 10 us ramp to 2.5 V | 28.3 | 36.34 | 37.68 | us | transistors, drawn core extracted |
+| Start-up to 0.1% | 2.5 V, mismatch | 35.37 |  | 37.19 | us | transistors, drawn core extracted, 20 to 30 mismatch samples |
+| Highest output during start-up | 2.5 and 3.6 V | 1.213 | 1.214 | 1.237 | V | transistors, drawn core extracted |
+| Output shift entering test mode | 27 C, untrimmed | 0.003651 | 0.006378 | 0.03427 | mV | transistors, drawn core extracted |
+| Output lift by I_COMP | 105 C | 1.585 | 1.804 | 1.92 | mV | transistors, drawn core extracted |
+| Turn-on of the rectified current |  | 59.41 | 61.04 | 63.84 | C | transistors, drawn core extracted |
+| Core loop phase margin | 5 pF | 59.99 | 62.75 | 63.73 | deg | transistors, drawn core extracted |
+| Core loop gain margin | 5 pF | 19.77 | 19.81 | 20.25 | dB | transistors, drawn core extracted |
+| Model against the circuit | -40 to 105 C | 0.0278 | 0.02879 | 0.04243 | mV | model against transistors |
+| Register bench failures |  | 0 | 0 | 0 | count | register RTL and model in Icarus |
+| Register outputs unknown after reset |  | 0 | 0 | 0 | count | register RTL and model in Icarus |
+| Register slack, slow | 50 MHz, 5% derate | 0.399 | 0.399 | 0.399 | ns | routed register, OpenSTA |
+| Register slack, fast | 50 MHz, 5% derate | 0.137 | 0.137 | 0.137 | ns | routed register, OpenSTA |
 <!-- end of characteristics -->
 
 The output noise is an estimate from .noise about the operating point, because ngspice's devices are silent in transient. At tt it is 542 nV/√Hz at 10 kHz, 19.7 µV rms from 0.1 to 10 Hz and 175 µV rms from 10 Hz to 100 kHz, and over the three corners 17.3 to 22.4 µV rms from 0.1 to 10 Hz (the plot run of commit 0856748).

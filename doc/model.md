@@ -46,7 +46,7 @@ where I_COMP turns on at T_ON + T_ON_V (vref - 1.2 V), solved twice with vref.
 
 ## How the parameters are made
 
-The model bench (`benches/model.tcl`, bench `model`) runs the blocks above at the corner that it is given, on the same netlists as every other bench (the drawn core extracted), fits the parameters and writes `arkgap_params.svh`. It then runs the model in Icarus at all 128 codes at 27 C and takes the code nearest 1.2 V, as a tester would. It compares the model with the whole circuit at 27 C first (codes 0, 64, 127, that code, and test mode), then over -40 to 105 C in 5 C steps at that code. It prints the largest difference as `error_mv` and every fitted parameter as a figure. Its temperature sweeps, as every temperature sweep and DC bench of the whole circuit, use reltol = 1e-5, because at the default 1e-3 a DC sweep's diode voltages kept up to 0.2 mV of the previous point's solution.
+The model bench (`benches/model.tcl`, bench `model`) runs the blocks above at the corner that it is given, on the same netlists as every other bench (the drawn core extracted), fits the parameters and writes `arkgap_params.svh`. It then runs the model in Icarus at all 128 codes at 27 C and takes the code nearest 1.2 V, as a tester would. It compares the model with the whole circuit at 27 C first (codes 0, 64, 127, that code, and test mode), then over -40 to 105 C in 5 C steps at that code. It prints the largest difference as `error_mv` and every fitted parameter as a figure. The block runs of the ladder, whose decoder nodes have no guess, and of the amplifier at its second supply, whose guess is for the corner's own, reach their first point by gmin stepping; the whole circuit's sweeps do not, but for one point at slow_cold, as in the trim bench. Its temperature sweeps, as every temperature sweep of the whole circuit, the line bench and the trim code sweep, use reltol = 1e-5, because at the default 1e-3 a DC sweep's diode voltages kept up to 0.2 mV of the previous point's solution.
 
 ## Terms left out
 
