@@ -43,28 +43,58 @@ set channel [open $no_guess w]
 puts $channel "* no starting guess"
 close $channel
 
-# Starting guess of one block, taken from the whole circuit's guess
-# Nets of the top level and of the listed instances keep their names without the xdut.xtop prefix.
-proc block_guess {name nets instances} {
-    global root folder
+# Nodeset lines of the whole circuit's guess, as net and value
+proc guess_nodesets {} {
+    global root
     set channel [open [file join $root benches guess_full.spice]]
     set text [read $channel]
     close $channel
-    set lines {".param tguess=27"}
+    set pairs {}
     foreach line [split $text \n] {
-        if {![regexp {^\.nodeset v\(xdut\.xtop\.([^)]+)\)=(.*)$} $line -> net value]} {
-            continue
+        if {[regexp {^\.nodeset v\(xdut\.xtop\.([^)]+)\)=(.*)$} $line -> net value]} {
+            lappend pairs $net $value
         }
+    }
+    return $pairs
+}
+
+# Guess file of one block run apart
+proc write_guess {name lines} {
+    global folder
+    set path [file join $folder guess_$name.spice]
+    set channel [open $path w]
+    puts $channel [join [list ".param tguess=27" {*}$lines] \n]
+    close $channel
+    return $path
+}
+
+# Starting guess of one block, taken from the whole circuit's guess
+# Nets of the top level and of the listed instances keep their names without the xdut.xtop prefix.
+proc block_guess {name nets instances} {
+    set lines {}
+    foreach {net value} [guess_nodesets] {
         set instance [lindex [split $net .] 0]
         if {[lsearch -exact $nets $net] >= 0 || ([string first . $net] > 0 && [lsearch -exact $instances $instance] >= 0)} {
             lappend lines ".nodeset v($net)=$value"
         }
     }
-    set path [file join $folder guess_$name.spice]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
+    return [write_guess $name $lines]
+}
+
+# Starting guess of one instance of the core run apart at a given supply, from the whole circuit's guess
+# Nets inside xdut.xtop.PATH take the instance's own name, and top-level nets listed in tops keep theirs;
+# the guess's supply becomes the run's.
+proc instance_guess {name path instance supply {tops {}}} {
+    set lines {}
+    foreach {net value} [guess_nodesets] {
+        set value [regsub -all {\mvdd\M} $value $supply]
+        if {[string first $path. $net] == 0} {
+            lappend lines ".nodeset v($instance.[string range $net [string length $path.] end])=$value"
+        } elseif {$net in $tops} {
+            lappend lines ".nodeset v($net)=$value"
+        }
+    }
+    return [write_guess $name $lines]
 }
 
 # Resistance of a two-terminal path from a sweep: volts over amperes at each point
@@ -128,7 +158,7 @@ puts "rppd_law_residual_ppm = [format %.4g [expr {$law_residual * 1e6}]]"
 # Trim ladder: the string and its switches, and the dummy pair
 puts "model: trim_ladder at $corner"
 proc ladder_sweep {name code supply} {
-    global folder temps no_guess
+    global folder temps
     set deck [ngspice::head "arkgap model, trim ladder at code $code"]
     append deck "\n.param code=$code\n"
     append deck "xladder vdda 0 t6 t5 t4 t3 t2 t1 t0 t6b t5b t4b t3b t2b t1b t0b lt nb ra qa trim_ladder\n"
@@ -140,7 +170,9 @@ proc ladder_sweep {name code supply} {
     append deck "Bnb nb_source 0 v = [node_voltage nb]\nVnb nb_source nb 0\nIlt 0 lt 5u\n"
     append deck "Bqa qa_source 0 v = [node_voltage qa]\nVqa qa_source qa 0\nIra 0 ra 5u\n"
     append deck "Estring string_drop 0 lt nb 1\nEdummy dummy_drop 0 ra qa 1\n"
-    lassign [ngspice::temperature_sweep $name $deck $temps {v(string_drop) v(dummy_drop) i(vnb) i(vqa)} $no_guess] \
+    # Without the decoders' states as a guess, the first point needed gmin stepping
+    set guess [instance_guess $name xcore.xladder xladder $supply]
+    lassign [ngspice::temperature_sweep $name $deck $temps {v(string_drop) v(dummy_drop) i(vnb) i(vqa)} $guess] \
         string dummy string_out dummy_out
     set ohms [lmap column [list $string $dummy] {lmap volt $column {expr {$volt / 5e-6}}}]
     set leaks [lmap column [list $string_out $dummy_out] {lmap current $column {expr {-$current - 5e-6}}}]
@@ -327,17 +359,8 @@ foreach group {1 8} {
 # The bench's own feedback stands for the core's, 0.09 from vref to B less A; the input common mode follows VBE1.
 puts "model: error_amp at $corner"
 set load_27 [expr {[lindex $vtop $index_27] / [dict get $parameters RB_0] + $ia_run + $ib_run}]
-set amp_guess [block_guess amp {pg} {}]
-set channel [open $amp_guess a]
-foreach line [split [read [set source [open [file join $root benches guess_full.spice]]]] \n] {
-    if {[regexp {^\.nodeset v\(xdut\.xtop\.xcore\.xamp\.([^)]+)\)=(.*)$} $line -> net value]} {
-        puts $channel ".nodeset v(xamp.$net)=$value"
-    }
-}
-close $source
-close $channel
 proc amp_sweep {name supply} {
-    global vbe1_law bias_law load_27 temps amp_guess target
+    global vbe1_law bias_law load_27 temps target
     set deck [ngspice::head "arkgap model, error amplifier at $supply V"]
     append deck "\n.param code=64\n"
     append deck "xamp vdda 0 b a ibias pg vref error_amp\nVdda vdda 0 $supply\n"
@@ -348,7 +371,9 @@ proc amp_sweep {name supply} {
     append deck "Bbias vdda ibias i = $b0 + $b1 * (temper - 27) + $b2 * (temper - 27)^2\n"
     append deck "Bload vref 0 i = $load_27 * (temper + 273.15) / 300.15\nCload vref 0 5p\n"
     append deck "Eerror error 0 a b 1\n"
-    return [ngspice::temperature_sweep $name $deck $temps {v(error) v(vref)} $amp_guess]
+    # The guess follows the supply: at the other supply the corner's guess needed gmin stepping
+    set guess [instance_guess $name xcore.xamp xamp $supply pg]
+    return [ngspice::temperature_sweep $name $deck $temps {v(error) v(vref)} $guess]
 }
 lassign [amp_sweep amp $vdd] error amp_out
 lassign [amp_sweep amp_other $other_vdd] error_other

@@ -173,6 +173,9 @@ set output [list "* Starting guess for the operating point of the reference plac
     "* 'alterparam tguess = \$temp' and 'reset'." \
     "* Logic nodes follow the parameter code through a mask over one field of its bits (6 to 4, 6 to 3, 3 to 0 or 2 to 0)," \
     "* so a bench that changes the code by alterparam and reset starts from the right latch states." \
+    "* copynodesets starts the inner nodes of each npn at the guess of its terminals; without it a guess on the npn" \
+    "* nodes, even at the solution, left Newton short at ff from 75 C up (doc/failures.md)." \
+    ".option copynodesets" \
     ".param tguess=27"]
 # Analog data of a node: its value at each point and its slope in the code
 proc analog {node} {

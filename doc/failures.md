@@ -54,7 +54,7 @@ The first start-up circuit was a latch, set at power-up and released for good on
 
 ## Trim sweep as one DC sweep
 
-A DC sweep of the trim code did not converge past the first step, because each code change flips latches in the level shifters. The sweep takes a fresh operating point at each code instead, which costs about 6 s a code. With the guess following the code (see Operating points still need gmin stepping), a code costs about 4.5 s including the reset, none by gmin stepping at ff, 27 C.
+A DC sweep of the trim code did not converge past the first step, because each code change flips latches in the level shifters. The sweep takes a fresh operating point at each code instead, which costs about 6 s a code. With the guess following the code (see Operating points that needed gmin stepping), a code costs about 4.5 s including the reset, none by gmin stepping at ff, 27 C.
 
 ## Operating points that fail at single temperatures
 
@@ -68,7 +68,7 @@ In the CI run of commit 165e59a, 8 of the 20 mismatch samples of the late-VDDD s
 
 At slow_cold the whole-circuit operating point went through dynamic gmin stepping from the short guess (28 CPU-s), and with gmin and source stepping switched off it fell into the transient operating point for 1.7 CPU-minutes. Solving with `rshunt` at 1e12 and at 1e16 ohm and comparing every node showed 48 nodes that moved by more than 1 mV, so nothing but a shunt defined them: the internal nodes of the ladder decoders' three- and four-input NAND stacks (a node between two off devices), comp_sub's output ipl and the squarer's og and dlim below the breakpoint (diode-connected devices at zero current), and the start-up replica node x once released. The decoders are now two-input gates behind three predecoders, with a pull-up on each stack node while the lower device is off, since a deeper stack still left nodes at a weak NMOS high. The squarer has bleeds of about 2 nA on ipl and og and a 2 nA feed into dlim from above, so vtop never carries it, and the start-up pulls x to vdda once released. After the fix no node moves by more than 1 mV between the two shunts.
 
-## Operating points still need gmin stepping
+## Operating points that needed gmin stepping
 
 With every node defined, Newton alone still fails from the short guess at every corner, and even from a full guess of every node printed to seven digits it converges at some temperatures and not at others (at tt: -40, 0, 15 and 40 C converge, 27, 60, 80 and 105 C do not). A DC temperature sweep fails at its second point even with 0.2 K steps, with the transient fallback reporting trouble at the core's npn QA1, and KLU refuses the nodesets. Two findings point at the devices rather than at the circuit: the kit's OSDI resistor and MOS models report node voltages beyond their vmax during the Newton steps (they have no junction limiting), and with the 28 dummy npn13G2 of the array left out, Newton converges from the full guess at 27, 60 and 80 C where it failed with them. A dummy with every terminal on vss carries no current, so the dummies are electrically idle, but they are kept in the schematic and the layout, as drawn. Every sweep therefore still lets ngspice step gmin where Newton fails, and now prints, for each run, how many operating points needed it, and the CPU-seconds of each point.
 
@@ -94,6 +94,8 @@ At ff, 105 C and VDDA 2.5 V (the fast corner at the low supply end) the schemati
 
 At ff, 105 C on the extracted core, the trim bench's DC temperature sweep in 1 C steps needed gmin stepping at 79 C, where the curvature chain turns on within about 2 K, and the stepping landed on a second solution: vref at 0.69 V with the start-up detector's output at 1.49 V, halfway up, where its inverter and hysteresis hold it. That is the unstable balance of a comparator with hysteresis, which a DC solver can find but a circuit does not stay in; the result was 3107 ppm/C. The sweep up from 27 C now takes 0.5 C steps, which crosses the turn-on by Newton alone (largest step between points 25 uV), and the trim bench at ff gives 7.26 ppm/C.
 
+In the trim bench at slow_cold (ss models, 2.5 V) swept up to 105 C, the 0.5 C step still needed gmin stepping once, between 80.5 and 82 C where the chain turns on there (scratch runs of the trim bench's deck, 2026-12-25); 0.05 C and 0.25 C steps cross it by Newton alone, and raising itl2 to 400 at 0.5 C did not. The sweep up now takes 0.25 C steps.
+
 ## Start-up pull-up nodes below ground
 
 In the late-VDDD start-up runs, the nodes between the start-up's four long series pull-ups (pu1 to pu3) swing to about -8 V between 2 and 10 us of the supply ramp: the channel charge of the 100 um devices lands on nodes with almost no capacitance. No run failed from it (40 mismatch samples) and the detector's output is right. The nodes carry only p+ diffusions in the n-well on VDDA, so nothing clamps them; whether a drawn node, with its wiring capacitance, swings as far was not simulated.
@@ -104,7 +106,17 @@ On the extracted core the supply rejection at 10 kHz at slow_cold was 49.2 dB, a
 
 ## Drawn resistor chains at ff, 105 C
 
-With the drawn error amplifier, no operating point at ff, 105 C and 3.6 V was found at all: Newton, gmin stepping, source stepping and the transient operating point failed in turn, with 'singular matrix' at inner nets of RN and RP, which Magic extracts as chains of 16 rppd segments of 24.31 um; psrr ran into its 30-minute limit. The same netlist with each chain as one rppd of the summed length converged, and a 16-segment chain alone converges, so the chains' inner nets, which have no guess, break the whole circuit's operating point there. Nodesets on the inner nets, spaced along each chain, did not help, and they stop every schematic run, where those nets do not exist. error_amp now enters the whole circuit through scripts/chains.tcl, which merges each chain into one device as LVS does and moves each inner net's wiring capacitance to the nearer chain end; psrr, line and loop_core at fast_hot then finish in 1.5 to 3 minutes, their operating points still by dynamic gmin stepping (see Operating points still need gmin stepping).
+With the drawn error amplifier, no operating point at ff, 105 C and 3.6 V was found at all: Newton, gmin stepping, source stepping and the transient operating point failed in turn, with 'singular matrix' at inner nets of RN and RP, which Magic extracts as chains of 16 rppd segments of 24.31 um; psrr ran into its 30-minute limit. The same netlist with each chain as one rppd of the summed length converged, and a 16-segment chain alone converges, so the chains' inner nets, which have no guess, break the whole circuit's operating point there. Nodesets on the inner nets, spaced along each chain, did not help, and they stop every schematic run, where those nets do not exist. error_amp now enters the whole circuit through scripts/chains.tcl, which merges each chain into one device as LVS does and moves each inner net's wiring capacitance to the nearer chain end; psrr, line and loop_core at fast_hot then finish in 1.5 to 3 minutes, their operating points still by dynamic gmin stepping (see Operating points that needed gmin stepping).
+
+The cause of the open case (scratch decks of the schematic and the benches of the drawn core, 2026-12-25, not kept) is the kit's npn13G2 together with the way ngspice starts it. ngspice starts the inner collector, base and emitter nodes of each npn from its own junction state, not from the guess, so a nodeset holds the terminal of a diode-connected npn while its inner nodes start far from it, and from there the kit's VBIC model loses Newton:
+
+- A lone diode-connected npn13G2 held by a voltage source, tt models, fallbacks off: Newton fails at 0.2 V and below at 27 C, and at 0.6, 0.5, 0.3, 0.1 V and below at 105 C, and the transient operating point then returns a point that is not a solution (325 uA through the source at 0 V). With VER set to zero in a scratch copy of the model, it converges at every one of those biases but 0.1 V at 105 C; FC, AJE, AJC, VEF, IKF, NF, GAMM, QCO, AVC1 or the parasitic currents set apart did not help.
+- ptat_gen alone at ff, 105 C: a nodeset on xa anywhere from 0.460 to 0.4626 V (the solution is 0.4626 V) left Newton short, one at 0.45, 0.465 or 0.50 V did not, and with no nodeset on its npn nodes the block converged by Newton to the point that gmin stepping finds.
+- ngspice's copynodesets option starts each device's inner nodes at the guess of its terminals. With it, ptat_gen alone converges from its full guess at ff and at tt, 105 C, and the whole circuit from the written guess converged by Newton at 16 of 18 test points (the three corners at 27 C and at their ends of the range, codes 0, 64 and 127, supply 2.5 and 3.6 V), against 10 of 18 without it; every point of ff at 75 C and above had failed before. Leaving the PTAT loop's npn nodes out of the guess instead also reached 16 of 18, but not tt at 105 C, which copynodesets reaches; leaving out the core's npn nodes as well broke three points at 27 C.
+
+Fix: the written guess sets copynodesets. psrr at fast_hot went from 3 min 36 s with two gmin steppings to 38 s by Newton alone, and line, loop_core, output, supply, testmode and trim_sweep at fast_hot, and line at every corner, now run without gmin stepping. The two points still short were both at 2.5 V straight from a guess written for a higher supply (tt, code 0; ff, 105 C, code 127), and the line bench hit them; it now takes the top end from the guess and reaches 2.5 V by a DC sweep down from 3.6 V at tt and ff, while at ss, where the corner's own supply is 2.5 V, both ends are operating points from the guess (a sweep's first point there needed gmin stepping, though the same operating point did not). Single operating points at tt, 80 C, which no bench takes, still fail Newton from the guess.
+
+The model bench's block runs of the trim ladder, and of the error amplifier at the other supply, needed gmin stepping at their first point: the ladder started with no guess for its decoders, and the amplifier took the guess of the corner's supply. Both now take the whole circuit's guess of their nets, written for the run's supply, and the model bench at tt and slow_cold runs by Newton alone.
 
 ## Start-up overshoot back after the amplifier's fix
 
