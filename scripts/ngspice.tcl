@@ -85,11 +85,10 @@ proc ngspice::stepping {path} {
     return "operating points reached [join $words {, }]"
 }
 
-# Control lines for a temperature sweep: DC sweeps out from 27 C, in 1 C steps down and 0.25 C steps up
+# Control lines for a temperature sweep: DC sweeps out from 27 C, in 1 C steps down and 0.5 C steps up
 # Each point starts from the one before, so only the 27 C point starts from the guess. The curvature
-# chain turns on within about 2 K, which a 5 C step, at ff on the extracted core a 1 C step, and at ss
-# near 81 C a 0.5 C step did not cross by Newton alone; there gmin stepping then found the unstable
-# balance of the start-up's detector.
+# chain turns on within about 2 K, which a 5 C step, and at ff on the extracted core a 1 C step, did not
+# cross by Newton alone; there gmin stepping then found the unstable balance of the start-up's detector.
 proc ngspice::temperature_points {temps expressions} {
     set lines [list "rusage cputime"]
     set index 0
@@ -102,7 +101,7 @@ proc ngspice::temperature_points {temps expressions} {
         if {$end == 27} {
             set end 26
         }
-        set step [expr {$direction > 0 ? 0.25 : 1}]
+        set step [expr {$direction > 0 ? 0.5 : 1}]
         lappend lines "dc temp 27 [expr {$end + 0.01 * $direction}] [expr {$step * $direction}]"
         set names {}
         foreach temp $chosen {

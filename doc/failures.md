@@ -94,7 +94,7 @@ At ff, 105 C and VDDA 2.5 V (the fast corner at the low supply end) the schemati
 
 At ff, 105 C on the extracted core, the trim bench's DC temperature sweep in 1 C steps needed gmin stepping at 79 C, where the curvature chain turns on within about 2 K, and the stepping landed on a second solution: vref at 0.69 V with the start-up detector's output at 1.49 V, halfway up, where its inverter and hysteresis hold it. That is the unstable balance of a comparator with hysteresis, which a DC solver can find but a circuit does not stay in; the result was 3107 ppm/C. The sweep up from 27 C now takes 0.5 C steps, which crosses the turn-on by Newton alone (largest step between points 25 uV), and the trim bench at ff gives 7.26 ppm/C.
 
-In the trim bench at slow_cold (ss models, 2.5 V) swept up to 105 C, the 0.5 C step still needed gmin stepping once, between 80.5 and 82 C where the chain turns on there (scratch runs of the trim bench's deck, 2026-12-25); 0.05 C and 0.25 C steps cross it by Newton alone, and raising itl2 to 400 at 0.5 C did not. The sweep up now takes 0.25 C steps.
+In the trim bench at slow_cold (ss models, 2.5 V) swept up to 105 C, the 0.5 C step still needs gmin stepping once, between 80.5 and 82 C where the chain turns on there (scratch runs of the trim bench's deck, 2026-12-25); 0.05 C and 0.25 C steps cross it by Newton alone, and raising itl2 to 400 at 0.5 C did not. In the CI run of commit 0537a60 with 0.25 C steps up, that point crossed, but the main job's sweep at tt then needed gmin stepping once where it had needed none, its points going up took 4.9 CPU-s each against 2.7, and CI took 33 minutes. The step is back at 0.5 C, and the slow_cold point stays open (newton_ops).
 
 ## Start-up pull-up nodes below ground
 
@@ -117,6 +117,8 @@ The cause of the open case (scratch decks of the schematic and the benches of th
 Fix: the written guess sets copynodesets. psrr at fast_hot went from 3 min 36 s with two gmin steppings to 38 s by Newton alone, and line, loop_core, output, supply, testmode and trim_sweep at fast_hot, and line at every corner, now run without gmin stepping. The two points still short were both at 2.5 V straight from a guess written for a higher supply (tt, code 0; ff, 105 C, code 127), and the line bench hit them; it now takes the top end from the guess and reaches 2.5 V by a DC sweep down from 3.6 V at tt and ff, while at ss, where the corner's own supply is 2.5 V, both ends are operating points from the guess (a sweep's first point there needed gmin stepping, though the same operating point did not). Single operating points at tt, 80 C, which no bench takes, still fail Newton from the guess.
 
 The model bench's block runs of the trim ladder, and of the error amplifier at the other supply, needed gmin stepping at their first point: the ladder started with no guess for its decoders, and the amplifier took the guess of the corner's supply. Both now take the whole circuit's guess of their nets, written for the run's supply, and the model bench at tt and slow_cold runs by Newton alone.
+
+What the CI run of commit 0537a60 still shows, by ngspice's notes in every run folder: whole-circuit operating points by gmin stepping in psrr at tt, 2.5 V (two: the operating point straight from a guess written for 3.3 V, and the AC run's), comp and loop_iref at slow_cold (one each) and the trim bench's mismatch sample 9 at code 72 (one); the block benches of error_amp (gain, every corner) and npn_array (dvbe, tt and fast_hot), which start from no guess, need it too. These stay open (newton_ops), with the trim bench's slow_cold point of Temperature sweep into the detector's balance.
 
 ## Start-up overshoot back after the amplifier's fix
 
