@@ -58,7 +58,7 @@ Planted faults, each a patch in `tests/faults/` that signoff applies to a copy: 
 Every figure below comes from `signoff run signoff/arkgap.toml` at the corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 2.5 V, -40 C) and fast_hot (ff, 3.6 V, 105 C), with the drawn core extracted (npn_array, core_res, error_amp) and the other cells as schematics; signoff's status words "on the schematic" refer to those other cells. Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
 
 <!-- results: written by scripts/results.tcl -->
-From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of commit d25abf2 on 2026-12-24, which ended SIGNOFF PASS: every binding row is met, and the stretch row for 5 ppm/C at typical is printed as missed.
+From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of commit bb16a11 on 2026-12-25, which ended SIGNOFF PASS: every binding row is met, and the stretch row for 5 ppm/C at typical is printed as missed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -75,8 +75,8 @@ From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of c
 | Start-up to within 0.1% of final value, every corner | at most 50 | 37.676 | us | fast_hot vdd=2.5 | 28.303 | 37.676 | met on the schematic |
 | PTAT generator current within 1% of final value | at most 50 | 38.395 | us | slow_cold vdd=2.5 | 13.464 | 38.395 | met on the schematic |
 | Largest collector-emitter voltage of any npn, ramp and steady state | at most 1.5 | 0.76496 | V | slow_cold vdd=3.6 | 0.56402 | 0.76496 | met on the schematic |
-| Line regulation, 2.5 to 3.6 V | at most 2 | 0.0080865 | mV/V | slow_cold | 0.0080865 | 0.0080865 | met on the schematic |
-| Supply rejection at 10 kHz | at least 40 | 58.238 | dB | slow_cold | 58.238 | 61.662 | met on the schematic |
+| Line regulation, 2.5 to 3.6 V | at most 2 | 0.01088 | mV/V | slow_cold | 0.01088 | 0.01088 | met on the schematic |
+| Supply rejection at 10 kHz | at least 40 | 58.238 | dB | slow_cold | 58.238 | 61.661 | met on the schematic |
 | Supply current, normal mode | at most 90 | 37.025 | uA | tt | 37.025 | 37.025 | met on the schematic |
 | Output shift on entering test mode, untrimmed, 27 C | at most 0.5 | 0.034266 | mV | slow_cold temp=27 | 0.0036506 | 0.034266 | met on the schematic |
 | Temperature at which the rectified current turns on | at least 27 | 59.41 | C | fast_hot | 59.41 | 63.844 | met on the schematic |
@@ -84,15 +84,15 @@ From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of c
 | Gain margin of the core loop, 5 pF load | at least 10 | 19.766 | dB | slow_cold | 19.766 | 20.248 | met on the schematic |
 | Phase margin of the reference-current loop | at least 45 | 53 | deg | tt | 53 | 53.553 | met on the schematic |
 | Gain margin of the reference-current loop | at least 10 | 14.233 | dB | fast_hot | 14.233 | 14.592 | met on the schematic |
-| Model against transistors, output over -40 to 105 C | at most 0.5 | 0.042426 | mV | fast_hot | 0.027796 | 0.042426 | met on the schematic |
+| Model against transistors, output over -40 to 105 C | at most 0.5 | 0.042475 | mV | fast_hot | 0.027344 | 0.042475 | met on the schematic |
 | Self-checking bench failures | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Worst setup or hold slack, slow corner | at least 0 | 0.399 | ns | tt | 0.399 | 0.399 | met |
 | Worst setup or hold slack, fast corner | at least 0 | 0.137 | ns | tt | 0.137 | 0.137 | met |
 | Routing violations after detailed route | at most 0 | 0 | count | tt | 0 | 0 | met |
-| Smallest step between adjacent trim codes; a negative one is a non-monotonic code | at least 0 | 0.91236 | mV | fast_hot temp=27 | 0.91236 | 0.91287 | met on the schematic |
-| Line regulation at trim code 0 | at most 2 | 0.011077 | mV/V | slow_cold | 0.011077 | 0.011077 | met on the schematic |
-| Line regulation at trim code 127 | at most 2 | 0.013728 | mV/V | slow_cold | 0.013728 | 0.013728 | met on the schematic |
+| Smallest step between adjacent trim codes; a negative one is a non-monotonic code | at least 0 | 0.91235 | mV | fast_hot temp=27 | 0.91235 | 0.91286 | met on the schematic |
+| Line regulation at trim code 0 | at most 2 | 0.006435 | mV/V | slow_cold | 0.006435 | 0.006435 | met on the schematic |
+| Line regulation at trim code 127 | at most 2 | 0.016333 | mV/V | slow_cold | 0.016333 | 0.016333 | met on the schematic |
 | Output raised by the curvature current at 105 C, normal against test mode | at least 1.5, at most 2.5 | 1.5849 | mV | slow_cold | 1.5849 | 1.9197 | met on the schematic |
 | Curvature current at 27 C | at most 5 | 1.3725e-06 | nA | fast_hot | 1.1586e-06 | 1.3725e-06 | met on the schematic |
 | Curvature current at 105 C in test mode | at most 1 | 3.7797e-05 | nA | slow_cold | 3.6488e-05 | 3.7797e-05 | met on the schematic |
@@ -101,7 +101,7 @@ From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of c
 | Start-up with the logic supply 20 us late | at most 50 | 37.69 | us | fast_hot vdd=2.5 | 36.35 | 37.69 | met on the schematic |
 | Start-up with the logic supply 20 us late, every mismatch sample | at most 50 | 37.208 | us | tt vdd=2.5 sample 3 | 35.37 | 37.208 | met on the schematic |
 | Highest output during start-up, at most 5% above 1.2 V | at most 1.26 | 1.2372 | V | slow_cold vdd=3.6 | 1.2127 | 1.2372 | met on the schematic |
-| Supply rejection at 10 kHz at both supply ends of every corner | at least 40 | 58.238 | dB | slow_cold vdd=2.5 | 58.238 | 62.043 | met on the schematic |
+| Supply rejection at 10 kHz at both supply ends of every corner | at least 40 | 58.238 | dB | slow_cold vdd=2.5 | 58.238 | 62.041 | met on the schematic |
 | Highest output after the return from a supply dip | at most 1.26 | 1.2312 | V | slow_cold vdd=2.5 | 1.2209 | 1.2312 | met on the schematic |
 | Return to within 0.1% of the output before the dips, after each return | at most 50 | 44.591 | us | slow_cold vdd=2.5 | 23.256 | 44.591 | met on the schematic |
 <!-- end of results -->
@@ -130,20 +130,20 @@ You need ngspice, xschem, Magic, KLayout with its Python module, netgen, Icarus 
 
 ### Operating points and benchmark
 
-Whole-circuit operating points converge by Newton from a guess that `scripts/guess.tcl` writes for every net: a line in temperature for each corner, picked by the logic supply that marks the corner, and a line in the trim code, with every logic node following the code's bits. The guess sets ngspice's copynodesets, so each npn's inner nodes start at the guess of its terminals as well. Temperature sweeps are DC sweeps out from 27 C, so each point starts from the one before. The main job and the trim bench print each point with its CPU-seconds, and each sweep reports any operating point that needed gmin stepping. doc/failures.md gives the causes that were found and what is still open.
+Whole-circuit operating points converge by Newton from a guess that `scripts/guess.tcl` writes for every net: a line in temperature for each corner, picked by the logic supply that marks the corner, and a line in the trim code, with every logic node following the code's bits. The guess sets ngspice's copynodesets, so each npn's inner nodes start at the guess of its terminals as well. The operating points that still need gmin stepping are listed in `signoff/pending` (newton_ops). Temperature sweeps are DC sweeps out from 27 C, so each point starts from the one before. The main job and the trim bench print each point with its CPU-seconds, and each sweep reports any operating point that needed gmin stepping. doc/failures.md gives the causes that were found and what is still open.
 
-Benchmark, from the CI run of commit d25abf2 (.ci/run on a fresh clone, 2026-12-24, with the sign-off running beside the main job on the same 8 cores). Every temperature sweep runs at reltol 1e-5 (doc/failures.md, Newton's tolerance and the trimmed output).
+Benchmark, from the CI run of commit bb16a11 (.ci/run on a fresh clone, 2026-12-25, with the sign-off running beside the main job on the same 8 cores). Every temperature sweep runs at reltol 1e-5 (doc/failures.md, Newton's tolerance and the trimmed output). CPU-s are ngspice's own counts in each run's log.
 
 | Run | Points | CPU-s | CPU-s a point |
 | --- | --- | --- | --- |
-| main job, tt, -40 to 105 C every 5 C, and 27 C | 31 | 55 | 0.66 going down, 2.67 going up, 2.70 for the first |
-| trim bench sweep, tt | 30 | 62 | at most 2.91 |
-| trim bench sweep, slow_cold | 30 | 95 | at most 5.07 (one point by gmin stepping) |
-| trim bench sweep, fast_hot | 30 | 52 | at most 2.50 |
-| model bench, block runs and whole circuit, tt, slow_cold, fast_hot | | 95, 127, 91 | |
-| register flow, synthesis to routed GDS and timing | | 54 s of run time | |
+| main job, tt, -40 to 105 C every 5 C, and 27 C | 31 | 60 | 0.82 going down, 2.80 going up, 3.46 for the first |
+| trim bench sweep, tt | 30 | 65 | at most 3.18 |
+| trim bench sweep, slow_cold | 30 | 84 | at most 4.42 (one point by gmin stepping) |
+| trim bench sweep, fast_hot | 30 | 63 | at most 3.10 |
+| model bench, block runs and whole circuit, tt, slow_cold, fast_hot | | 113, 134, 111 | |
+| register flow, synthesis to routed GDS and timing | | 58 s of run time | |
 
-The whole of CI took 27.2 minutes, against 24.7 minutes for the CI run of commit 2286d83, which had no model, register or flow, and 54 minutes before the operating points were mended. `make` takes about a minute.
+The whole of CI took 27.6 minutes, against 27.2 minutes for the CI run of commit d25abf2, 24.7 minutes for that of commit 2286d83, which had no model, register or flow, and 54 minutes before the operating points were mended. With 0.25 C steps up in every temperature sweep, the CI run of commit 0537a60 took 33 minutes. `make` takes about a minute.
 
 ## Documents
 

@@ -84,7 +84,7 @@ With test_en = 1 the curvature current is switched off and atest carries V_PTAT,
 Min and max are over the three corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 2.5 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 105 C, bcs passives), and over mismatch samples where noted. Typ is tt without mismatch. Every bench of the whole circuit runs with the drawn core extracted and the other cells as schematics.
 
 <!-- characteristics: written by scripts/datasheet.tcl -->
-From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of commit d25abf2 on 2026-12-24, which ended SIGNOFF PASS: every binding row is met, and the stretch row for 5 ppm/C at typical is printed as missed.
+From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of commit bb16a11 on 2026-12-25, which ended SIGNOFF PASS: every binding row is met, and the stretch row for 5 ppm/C at typical is printed as missed.
 
 | Characteristic | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of c
 | Smallest trim step | 27 C | 0.9124 | 0.9126 | 0.9129 | mV | transistors, drawn core extracted |
 | Trim range below the reset code | 27 C | 4.866 | 4.891 | 4.905 | % | transistors, drawn core extracted |
 | Trim range above the reset code | 27 C | 4.846 | 4.871 | 4.886 | % | transistors, drawn core extracted |
-| Line regulation | 2.5 to 3.6 V, ss, -40 C | 0.008086 |  | 0.008086 | mV/V | transistors, drawn core extracted |
+| Line regulation | 2.5 to 3.6 V, ss, -40 C | 0.01088 |  | 0.01088 | mV/V | transistors, drawn core extracted |
 | Supply rejection at 10 kHz | 2.5 and 3.6 V | 58.24 | 59.61 | 62.04 | dB | transistors, drawn core extracted |
 | Supply current | tt, 3.3 V | 37.02 | 37.02 | 37.02 | uA | transistors, drawn core extracted |
 | Start-up to 0.1% | 10 us ramp to 2.5 V | 28.3 | 36.34 | 37.68 | us | transistors, drawn core extracted |
@@ -107,7 +107,7 @@ From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of c
 | Turn-on of the rectified current |  | 59.41 | 61.04 | 63.84 | C | transistors, drawn core extracted |
 | Core loop phase margin | 5 pF | 59.99 | 62.75 | 63.73 | deg | transistors, drawn core extracted |
 | Core loop gain margin | 5 pF | 19.77 | 19.81 | 20.25 | dB | transistors, drawn core extracted |
-| Model against the circuit | -40 to 105 C | 0.0278 | 0.02879 | 0.04243 | mV | model against transistors |
+| Model against the circuit | -40 to 105 C | 0.02734 | 0.02871 | 0.04247 | mV | model against transistors |
 | Register bench failures |  | 0 | 0 | 0 | count | register RTL and model in Icarus |
 | Register outputs unknown after reset |  | 0 | 0 | 0 | count | register RTL and model in Icarus |
 | Register slack, slow | 50 MHz, 5% derate | 0.399 | 0.399 | 0.399 | ns | routed register, OpenSTA |

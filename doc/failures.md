@@ -118,7 +118,7 @@ Fix: the written guess sets copynodesets. psrr at fast_hot went from 3 min 36 s 
 
 The model bench's block runs of the trim ladder, and of the error amplifier at the other supply, needed gmin stepping at their first point: the ladder started with no guess for its decoders, and the amplifier took the guess of the corner's supply. Both now take the whole circuit's guess of their nets, written for the run's supply, and the model bench at tt and slow_cold runs by Newton alone.
 
-What the CI run of commit 0537a60 still shows, by ngspice's notes in every run folder: whole-circuit operating points by gmin stepping in psrr at tt, 2.5 V (two: the operating point straight from a guess written for 3.3 V, and the AC run's), comp and loop_iref at slow_cold (one each) and the trim bench's mismatch sample 9 at code 72 (one); the block benches of error_amp (gain, every corner) and npn_array (dvbe, tt and fast_hot), which start from no guess, need it too. These stay open (newton_ops), with the trim bench's slow_cold point of Temperature sweep into the detector's balance.
+What the CI run of commit bb16a11 still shows, by ngspice's notes in every run folder: whole-circuit operating points by gmin stepping in psrr at tt, 2.5 V (two: the operating point straight from a guess written for 3.3 V, and the AC run's), comp at tt and fast_hot, loop_iref at slow_cold, the model bench's whole-circuit sweep at slow_cold, the trim bench's sweep at slow_cold and its mismatch sample 9 at code 72 (one each); the block benches of error_amp (gain, every corner) and npn_array (dvbe, tt and fast_hot), which start from no guess, need it too. The CI run of commit 0537a60 stepped comp at slow_cold instead of tt and fast_hot, so which points fall short moves with small changes. These stay open (newton_ops).
 
 ## Start-up overshoot back after the amplifier's fix
 
