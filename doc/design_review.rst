@@ -125,7 +125,7 @@ Third review: drawn core, model and register
      - A whole-circuit operating point cost about a minute of gmin and source stepping at some temperatures; the sweeps still to come would take far more than CI's 30 minutes.
      - high
      - Operating points by Newton from the guess or the previous point, 3 CPU-seconds a point at most; the 30-sample record as a make target.
-     - Causes found and fixed (doc/failures.md, Operating points that needed gmin stepping, and Drawn resistor chains at ff, 105 C): the dummy npn13G2, the squarer's dlim node, a guess for one corner and one code, and the drawn resistor chains. The main job: 31 points in 60 CPU-s in the CI run of commit bb16a11 (0.82 CPU-s a point going down, 2.80 going up, 3.46 for the first, at 27 C), where it took 13 minutes in the CI run of commit 7d64f8d; the trim bench sweep took 65, 84 and 63 CPU-s for its 30 points at tt, slow_cold and fast_hot (at most 3.18, 4.42 and 3.10 CPU-s a point, one point at slow_cold by gmin stepping). Single operating points at ff from 75 C up needed gmin stepping until the guess set copynodesets, which starts each npn's inner nodes at the guess of its terminals; the ones still stepped are listed in row newton_ops on the pending list. The output, supply and testmode benches now start from rest: their operating point at zero supply had needed gmin stepping, and the output run at slow_cold from it did not finish in 30 minutes in the CI runs of commits 4fe48a2 and 1c1ed37. CI: 27.2 minutes on a fresh clone of commit d25abf2 with the model, register and flow (24.7 minutes and 154 CPU-minutes for commit 2286d83 without them), against 54 minutes and 252 CPU-minutes before.
+     - Causes found and fixed (doc/failures.md, Operating points that needed gmin stepping, and Drawn resistor chains at ff, 105 C): the dummy npn13G2, the squarer's dlim node, a guess for one corner and one code, and the drawn resistor chains. The main job: 31 points in 60 CPU-s in the CI run of commit bb16a11 (0.82 CPU-s a point going down, 2.80 going up, 3.46 for the first, at 27 C), where it took 13 minutes in the CI run of commit 7d64f8d; the trim bench sweep took 65, 84 and 63 CPU-s for its 30 points at tt, slow_cold and fast_hot (at most 3.18, 4.42 and 3.10 CPU-s a point, one point at slow_cold by gmin stepping). Single operating points at ff from 75 C up needed gmin stepping until the guess set copynodesets, which starts each npn's inner nodes at the guess of its terminals; the ones still stepped are listed in row newton_ops on the pending list. The output, supply and testmode benches now start from rest: their operating point at zero supply had needed gmin stepping, and the output run at slow_cold from it did not finish in 30 minutes in the CI runs of commits 4fe48a2 and 1c1ed37. CI: 27.6 minutes on a fresh clone of commit bb16a11 and 27.2 minutes for commit d25abf2, with the model, register and flow (24.7 minutes and 154 CPU-minutes for commit 2286d83 without them), against 54 minutes and 252 CPU-minutes before.
    * - 18
      - Holding trst_n low until VDDD is above 1.08 V cannot be met by a power-on reset with spread.
      - medium

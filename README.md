@@ -130,7 +130,7 @@ You need ngspice, xschem, Magic, KLayout with its Python module, netgen, Icarus 
 
 ### Operating points and benchmark
 
-Whole-circuit operating points converge by Newton from a guess that `scripts/guess.tcl` writes for every net: a line in temperature for each corner, picked by the logic supply that marks the corner, and a line in the trim code, with every logic node following the code's bits. The guess sets ngspice's copynodesets, so each npn's inner nodes start at the guess of its terminals as well. The operating points that still need gmin stepping are listed in `signoff/pending` (newton_ops). Temperature sweeps are DC sweeps out from 27 C, so each point starts from the one before. The main job and the trim bench print each point with its CPU-seconds, and each sweep reports any operating point that needed gmin stepping. doc/failures.md gives the causes that were found and what is still open.
+Whole-circuit operating points start Newton from a guess that `scripts/guess.tcl` writes for every net: a line in temperature for each corner, picked by the logic supply that marks the corner, and a line in the trim code, with every logic node following the code's bits. The guess sets ngspice's copynodesets, so each npn's inner nodes start at the guess of its terminals as well. The operating points that still need gmin stepping are listed in `signoff/pending` (newton_ops). Temperature sweeps are DC sweeps out from 27 C, so each point starts from the one before. The main job and the trim bench print each point with its CPU-seconds, and each sweep reports any operating point that needed gmin stepping. doc/failures.md gives the causes that were found and what is still open.
 
 Benchmark, from the CI run of commit bb16a11 (.ci/run on a fresh clone, 2026-12-25, with the sign-off running beside the main job on the same 8 cores). Every temperature sweep runs at reltol 1e-5 (doc/failures.md, Newton's tolerance and the trimmed output). CPU-s are ngspice's own counts in each run's log.
 

@@ -116,7 +116,7 @@ The cause of the open case (scratch decks of the schematic and the benches of th
 
 Fix: the written guess sets copynodesets. psrr at fast_hot went from 3 min 36 s with two gmin steppings to 38 s by Newton alone, and line, loop_core, output, supply, testmode and trim_sweep at fast_hot, and line at every corner, now run without gmin stepping. The two points still short were both at 2.5 V straight from a guess written for a higher supply (tt, code 0; ff, 105 C, code 127), and the line bench hit them; it now takes the top end from the guess and reaches 2.5 V by a DC sweep down from 3.6 V at tt and ff, while at ss, where the corner's own supply is 2.5 V, both ends are operating points from the guess (a sweep's first point there needed gmin stepping, though the same operating point did not). Single operating points at tt, 80 C, which no bench takes, still fail Newton from the guess.
 
-The model bench's block runs of the trim ladder, and of the error amplifier at the other supply, needed gmin stepping at their first point: the ladder started with no guess for its decoders, and the amplifier took the guess of the corner's supply. Both now take the whole circuit's guess of their nets, written for the run's supply, and the model bench at tt and slow_cold runs by Newton alone.
+The model bench's block runs of the trim ladder, and of the error amplifier at the other supply, needed gmin stepping at their first point: the ladder started with no guess for its decoders, and the amplifier took the guess of the corner's supply. Both now take the whole circuit's guess of their nets, written for the run's supply, and no block run of the model bench steps in the CI run of commit bb16a11; its whole-circuit sweep at slow_cold still steps once (below).
 
 What the CI run of commit bb16a11 still shows, by ngspice's notes in every run folder: whole-circuit operating points by gmin stepping in psrr at tt, 2.5 V (two: the operating point straight from a guess written for 3.3 V, and the AC run's), comp at tt and fast_hot, loop_iref at slow_cold, the model bench's whole-circuit sweep at slow_cold, the trim bench's sweep at slow_cold and its mismatch sample 9 at code 72 (one each); the block benches of error_amp (gain, every corner) and npn_array (dvbe, tt and fast_hot), which start from no guess, need it too. The CI run of commit 0537a60 stepped comp at slow_cold instead of tt and fast_hot, so which points fall short moves with small changes. These stay open (newton_ops).
 
