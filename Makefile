@@ -61,14 +61,11 @@ npn: netlists
 selft: netlists
 	tclsh scripts/selft.tcl
 
-# Own extractions for the whole circuit: npn_array with selft=0, error_amp with its resistor chains merged
-extracted: build/extracted_selft0/npn_array.spice build/extracted_merged/error_amp.spice
+# Own extraction for the whole circuit: npn_array with selft=0
+extracted: build/extracted_selft0/npn_array.spice
 
 build/extracted_selft0/npn_array.spice: build/gds/npn_array.gds build/xschem/npn_array.spice scripts/selft0.tcl scripts/netlist.tcl
 	tclsh scripts/selft0.tcl
-
-build/extracted_merged/error_amp.spice: build/gds/error_amp.gds build/xschem/error_amp.spice scripts/chains.tcl scripts/netlist.tcl
-	tclsh scripts/chains.tcl
 
 # Own measure of two kit rules on the drawn core
 rules: layout

@@ -13,9 +13,9 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# Tester inputs, launched on the rising edge of tck
-set_input_delay -clock tck -max 6 [get_ports {tdi tupd}]
-set_input_delay -clock tck -min 1 [get_ports {tdi tupd}]
+# Tester inputs, driven 2 ns after the falling edge of tck, with 1 ns of tester skew either way
+set_input_delay -clock tck -clock_fall -max 3 [get_ports {tdi tupd}]
+set_input_delay -clock tck -clock_fall -min 1 [get_ports {tdi tupd}]
 
 # Tester samples tdo on the next rising edge
 set_output_delay -clock tck -max 6 [get_ports tdo]

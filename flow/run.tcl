@@ -85,6 +85,16 @@ set slack_script {
     report_checks -path_delay min -format full_clock_expanded -digits 3
     puts "setup_slack [worst_slack -max]"
     puts "hold_slack [worst_slack -min]"
+
+    # Tester inputs alone, for their setup and hold at the pins
+    foreach {check delay} {setup max hold min} {
+        set worst ""
+        foreach path [find_timing_paths -from [get_ports {tdi tupd}] -path_delay $delay -group_path_count 100 -endpoint_path_count 1] {
+            set value [get_property $path slack]
+            if {$worst eq "" || $value < $worst} { set worst $value }
+        }
+        puts "input_${check}_slack $worst"
+    }
 }
 set channel [open slack.tcl w]
 puts $channel $slack_script
@@ -118,10 +128,36 @@ dict for {corner setting} $libraries {
         if {$worst eq "" || $value < $worst} { set worst $value }
     }
     set slack($corner) $worst
+    foreach check {setup hold} {
+        if {![regexp -line "^input_${check}_slack (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+            fail "no $check slack of the tester inputs at $corner; see [file join $work timing_$corner.log]"
+        }
+        set input_slack($check,$corner) $value
+    }
+}
+
+# Setup and hold of tdi and tupd at the pins, from the tester's launch edge in the constraints
+# An input launched d after the falling edge and met with slack s must be stable from T/2 - d - s before
+# the rising edge until T/2 + d_min - s_hold after it.
+set channel [open $env(TAR_SDC)]
+set constraints [read $channel]
+close $channel
+if {![regexp -line {^create_clock -name tck -period (\S+)} $constraints -> period]
+        || ![regexp -line {^set_input_delay -clock tck -clock_fall -max (\S+) \[get_ports \{tdi tupd\}\]} $constraints -> latest]
+        || ![regexp -line {^set_input_delay -clock tck -clock_fall -min (\S+) \[get_ports \{tdi tupd\}\]} $constraints -> earliest]} {
+    fail "no clock period or falling-edge input delays of tdi and tupd in $env(TAR_SDC)"
+}
+foreach corner {slow fast} {
+    set setup($corner) [expr {$period / 2.0 - $latest - $input_slack(setup,$corner)}]
+    set hold($corner) [expr {$period / 2.0 + $earliest - $input_slack(hold,$corner)}]
+    puts [format "tar_flow: tdi and tupd at %s need %.3f ns of setup and %.3f ns of hold at tck's rising edge" \
+        $corner $setup($corner) $hold($corner)]
 }
 
 # Figures
 puts "slack_slow_ns = [format %.3f $slack(slow)]"
 puts "slack_fast_ns = [format %.3f $slack(fast)]"
 puts "route_violations = $violations"
+puts "input_setup_ns = [format %.3f [expr {max($setup(slow), $setup(fast))}]]"
+puts "input_hold_ns = [format %.3f [expr {max($hold(slow), $hold(fast))}]]"
 puts "tar_flow: done in [expr {[clock seconds] - $start}] s"

@@ -7,9 +7,6 @@ source [file join [file dirname [info script]] schematic.tcl]
 set switch_n_w 320u
 set switch_n_l 0.45u
 set switch_n_ng 16
-set switch_p_w 10u
-set switch_p_l 0.45u
-set switch_p_ng 2
 set nand_n_w 1u
 set nand_p_w 0.5u
 set inv_n_w 1u
@@ -47,11 +44,13 @@ proc wire_load {net c} {
     incr cap_y 200
 }
 
-# Transmission gate between a and b: NMOS gate sel, PMOS gate sel_b
-proc tgate {name x y a b sel sel_b} {
-    global switch_n_w switch_n_l switch_n_ng switch_p_w switch_p_l switch_p_ng
+# Switch between a and b, NMOS alone
+# The string sits at 0.55 to 0.8 V, where an NMOS with its gate at VDDA conducts fully. A PMOS beside it
+# barely conducted, and its p+ junctions in a well at VDDA leaked 3.2 nA into the B string at ff, 105 C,
+# an error not proportional to absolute temperature that the trim keeps.
+proc switch {name x y a b sel} {
+    global switch_n_w switch_n_l switch_n_ng
     nmos ${name}N $x $y $a $sel $b $switch_n_w $switch_n_l $switch_n_ng
-    pmos ${name}P [expr {$x+300}] $y $a $sel_b $b $switch_p_w $switch_p_l $switch_p_ng
 }
 
 # Two-input AND: NAND then inverter; output sel (high) and sel_b
@@ -81,7 +80,7 @@ proc predecoder {name x y high low} {
 # Header and ports
 schematic::start trim_ladder
 schematic::text -600 -640 "R(lt to nb) = k*Rc + f*Rf + 2*Rsw, code = 8*k + f, k = t6..t3, f = t2..t0"
-schematic::text -600 -610 "Dummy pair ra to qa: two always-on gates identical to the active ones"
+schematic::text -600 -610 "Dummy pair ra to qa: two always-on switches identical to the active ones"
 set port_y -500
 foreach p {vdda vss t6 t5 t4 t3 t2 t1 t0 t6b t5b t4b t3b t2b t1b t0b lt nb ra qa} {
     schematic::port [expr {[regexp {^t[0-6]b?$} $p] ? "ipin" : "iopin"}] $p $port_y
@@ -96,7 +95,6 @@ predecoder pre_fine 2600 2000 t2 t1
 # Coarse string, switches and 4-to-16 decoder
 schematic::text 40 -100 "Coarse segment: unit rppd m=4, about 550 ohm"
 schematic::text 440 -100 "Switch NMOS: wide so Ron moves under 15 ohm per pair over VDDA and temperature"
-schematic::text 740 -100 "Switch PMOS: small, it barely conducts at 0.55 to 0.8 V"
 schematic::text 1040 -100 "Decoder: minimum-size static CMOS, only leakage when settled"
 for {set k 0} {$k < 16} {incr k} {
     set y [expr {200*$k}]
@@ -105,7 +103,7 @@ for {set k 0} {$k < 16} {incr k} {
         set above [expr {$k == 1 ? "lt" : "coarse_tap[expr {$k-1}]"}]
         rppd RC$k 0 $y $above $tap $coarse_m
     }
-    tgate SC$k 400 $y $tap fine_top coarse_sel$k coarse_sel${k}_b
+    switch SC$k 400 $y $tap fine_top coarse_sel$k
     and2 DC$k coarse_nand$k 1000 $y pre_hi[expr {$k >> 2}] pre_lo[expr {$k & 3}] coarse_sel$k coarse_sel${k}_b
 }
 
@@ -119,15 +117,15 @@ for {set f 0} {$f < 8} {incr f} {
         set above [expr {$f == 1 ? "fine_top" : "fine_tap[expr {$f-1}]"}]
         rppd RF$f 0 $y $above $tap $fine_m
     }
-    tgate SF$f 400 $y $tap nb fine_sel$f fine_sel${f}_b
+    switch SF$f 400 $y $tap nb fine_sel$f
     and2 DF$f fine_nand$f 1000 $y pre_fine[expr {$f >> 1}] [expr {$f & 1 ? "t0" : "t0b"}] fine_sel$f fine_sel${f}_b
 }
 
 # Dummy pair
 set y [expr {$y0 + 1800}]
-schematic::text 40 [expr {$y-100}] "Dummy pair: same gates, always on, cancels 2*Rsw in the branch ratio"
-tgate SD1 400 $y ra dummy_mid vdda vss
-tgate SD2 400 [expr {$y+200}] dummy_mid qa vdda vss
+schematic::text 40 [expr {$y-100}] "Dummy pair: same switches, always on, cancels 2*Rsw in the branch ratio"
+switch SD1 400 $y ra dummy_mid vdda
+switch SD2 400 [expr {$y+200}] dummy_mid qa vdda
 
 # Supply coupling balance
 schematic::text 40 [expr {$y+300}] "Balance NMOS: gate on VDDA, four switch gates on A; VDDA ripple reaches B through the on switch gates"
