@@ -76,7 +76,7 @@ rules: layout
 
 # Wiring budgets of the drawn core on its extracted netlists
 budgets: netlists layout
-	tclsh scripts/budgets.tcl
+	PYTHON_EXE=$(PYTHON_EXE) tclsh scripts/budgets.tcl
 
 # Layout pictures for the README
 pictures: layout

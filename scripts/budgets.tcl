@@ -52,10 +52,33 @@ lappend lines "print r2a_s r2b_s r1_s r2a_e r2b_e r1_e" ".endc"
 set output [kit::run $folder core_res_wiring $lines]
 lassign [measure::values $output {r2a_s r2b_s r1_s r2a_e r2b_e r1_e}] r2a_s r2b_s r1_s r2a_e r2b_e r1_e
 # Unit heads scale with the unit count and cancel in every ratio, so wiring is taken from the ratios
-set figures(r1_wiring_ohm) [expr {abs($r1_s * (($r2b_e / $r1_e) / ($r2b_s / $r1_s) - 1))}]
-set figures(ab_path_ohm) [expr {abs($r2b_s * (($r2b_e / $r2a_e) / ($r2b_s / $r2a_s) - 1))}]
+set core_res_r1 [expr {abs($r1_s * (($r2b_e / $r1_e) / ($r2b_s / $r1_s) - 1))}]
+set core_res_ab [expr {abs($r2b_s * (($r2b_e / $r2a_e) / ($r2b_s / $r2a_s) - 1))}]
 puts [format "budgets: R1 %.2f ohm extracted against %.2f, R2a %.2f against %.2f, R2b %.2f against %.2f" \
     $r1_e $r1_s $r2a_e $r2a_s $r2b_e $r2b_s]
+
+# npn_array's own metal from the ports to the diodes, measured on its GDS
+# Its extraction carries capacitance only, so the script solves the drawn metal and vias as a resistor grid.
+puts "budgets: npn_array wiring from its GDS"
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+if {[catch {exec $python [file join $kit::root scripts npn_paths.py] [file join $kit::root build gds npn_array.gds] 2>@1} output]} {
+    puts $output
+    error "budgets: npn_paths.py failed on npn_array"
+}
+puts $output
+set npn [dict create]
+foreach name {npn_a_path_ohm npn_b_path_ohm npn_a_emitter_ohm npn_b_emitter_ohm npn_ab_path_ohm} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
+        error "budgets: npn_paths.py printed no $name"
+    }
+    dict set npn $name $value
+}
+set figures(ab_path_ohm) [expr {$core_res_ab + [dict get $npn npn_ab_path_ohm]}]
+# The B diode's own wiring is in series with R1 as well
+set figures(r1_wiring_ohm) [expr {$core_res_r1 + [dict get $npn npn_b_path_ohm] + [dict get $npn npn_b_emitter_ohm]}]
+puts [format "budgets: A against B %.3f ohm in core_res and %.3f ohm in npn_array (A %.3f + %.3f, B %.3f + %.3f, collector + emitter)" \
+    $core_res_ab [dict get $npn npn_ab_path_ohm] [dict get $npn npn_a_path_ohm] [dict get $npn npn_a_emitter_ohm] \
+    [dict get $npn npn_b_path_ohm] [dict get $npn npn_b_emitter_ohm]]
 
 # Compensation capacitor from the schematic's device
 puts "budgets: compensation capacitor"
