@@ -64,6 +64,15 @@ Shift 8 bits with tupd low, test_en first and trim[6] to trim[0] after it, one b
 | 7 | test_en | 0 | test mode |
 | 6 to 0 | trim[6:0] | 1000000 (64) | trim code |
 
+Drive tdi and tupd from the falling edge of tck, as the register's bench does (2 ns after it). The flow times them from that edge, with 1 to 3 ns of tester delay, and at the pins they need:
+
+| Input timing at tck's rising edge, 50 MHz | Slow corner | Fast corner |
+| --- | --- | --- |
+| setup of tdi and tupd (ns) | 1.016 | 0.530 |
+| hold of tdi and tupd (ns) | 0.039 | 0.042 |
+
+These come from the flow's timing of the routed register (`flow/run.tcl`) in a run of commit bdc01ae, with the 5% derate and the clock uncertainty of the constraints.
+
 ## Trim at 27 C
 
 Trim each die once at 27 C:
