@@ -5,10 +5,11 @@ source [file join [file dirname [info script]] schematic.tcl]
 
 schematic::start startup
 schematic::grid 4
-schematic::text -400 -500 "level-sensitive start-up, about 75 nA once released"
-schematic::text -400 -440 "While vref is below 0.64 to 1.01 V, det is high: act high, MPINJ feeds vref, MPBS speeds the amplifier's bias, and pg is held at a replica of the output device at a few uA."
-schematic::text -400 -410 "It is not a latch, so a reference that falls into its 0.5 V wrong state is started again. MNH and MNH2 add hysteresis once released."
-schematic::text -400 -380 "MPOK holds it active while vdda is less than about a PMOS threshold above vref, where the amplifier has no headroom."
+schematic::text -400 -560 "level-sensitive start-up, 110 to 240 nA once released"
+schematic::text -400 -500 "While vref is below 0.64 to 1.01 V, or vdda lacks headroom above it, det is high: MPINJ feeds vref and MPBS speeds the amplifier's bias."
+schematic::text -400 -470 "act, which holds pg at a replica of the output device and gates I_COMP off, falls only once det is low and the amplifier's bias (bias) is up as well."
+schematic::text -400 -440 "Both senses end in Schmitt triggers, so detb, bokb and act switch from rail to rail and never rest between them."
+schematic::text -400 -410 "It is not a latch, so a reference that falls into a wrong state is started again. MNH and MNH2 add hysteresis once released."
 
 # Ports
 schematic::port iopin vdda -200
@@ -19,45 +20,83 @@ schematic::port opin act 0
 schematic::port iopin bias 50
 
 # Vref sense against a weak pull-up
+schematic::heading "vref and headroom sense"
 schematic::device nmos MNS {dn vref vss vss 0.5u 20u} "vref sense: trips at 0.64-1.01 V, above the 0.5 V wrong state"
 schematic::device nmos MNH {dn detb hys vss 0.5u 20u} "hysteresis: a second sense once released"
 schematic::device nmos MNH2 {hys vref vss vss 0.5u 20u} "hysteresis: re-engages about 30 mV lower"
+schematic::device nmos MNOK {det ok dn vss 2u 1u} "vref sense counts only while ok is high"
 schematic::device pmos MPU1 {vdda vss pu1 vdda 0.3u 100u} "pull-up: four long in series, 34-107 nA"
 schematic::device pmos MPU2 {pu1 vss pu2 vdda 0.3u 100u} "pull-up"
 schematic::device pmos MPU3 {pu2 vss pu3 vdda 0.3u 100u} "pull-up"
 schematic::device pmos MPU4 {pu3 vss det vdda 0.3u 100u} "pull-up"
+# The channel charge of the long pull-ups drove their inner nodes to -9 V in the ramp with wiring alone.
+schematic::device cmim CP1 {pu1 vdda 5u 5u} "40 fF: pu1 rides the ramp"
+schematic::device cmim CP2 {pu2 vdda 5u 5u} "40 fF: pu2 rides the ramp"
+schematic::device cmim CP3 {pu3 vdda 5u 5u} "40 fF: pu3 rides the ramp"
 
-# Supply sense: start-up held active while vdda is less than a PMOS threshold above vref
+# Schmitt trigger det to detb
+schematic::heading "Schmitt trigger det to detb"
+schematic::device pmos MPS1 {vdda det p1 vdda 1u 1u} "input pair"
+schematic::device pmos MPS2 {p1 det detb vdda 1u 1u} "input pair"
+schematic::device pmos MPS3 {p1 detb vss vdda 0.5u 2u} "feedback: weak, soft edges"
+schematic::device nmos MNT1 {m1 det vss vss 1u 1u} "input pair"
+schematic::device nmos MNT2 {detb det m1 vss 1u 1u} "input pair"
+schematic::device nmos MNT3 {vdda detb m1 vss 0.5u 2u} "feedback: weak, soft edges"
+
+# Supply sense: held active while vdda is less than a PMOS threshold above vref
 # Below that the amplifier's stack has no headroom, drives pg to its bottom, and vref overshoots on the return.
+schematic::heading "supply sense with hysteresis"
 schematic::device pmos MPOK {vdda vref ok vdda 1u 4u} "vdda sense: on once vdda is about a threshold above vref"
-schematic::device nmos MNOKL {ok vdda vss vss 0.5u 100u} "weak pull-down of ok"
-schematic::device nmos MNOK {det ok dn vss 2u 1u} "vref sense counts only while ok is high"
-schematic::device pmos MPI1 {vdda det detb vdda 2u 1u} "inverter"
-schematic::device nmos MNI1 {detb det vss vss 1u 1u} "inverter"
+schematic::device nmos MNOKL {ok vref okl vss 0.5u 100u} "pull-down of ok: 28-45 nA from vref, not vdda"
+schematic::device nmos MNOKL2 {okl vref vss vss 0.5u 100u} "pull-down of ok"
+schematic::device nmos MNOKH {ok act vss vss 0.3u 60u} "hysteresis: 0.27-0.54 uA more while active"
 
-# Act driver
-schematic::device pmos MPI2 {vdda detb act vdda 2u 1u} "act driver"
-schematic::device nmos MNI2 {act detb vss vss 1u 1u} "act driver"
+# Amplifier's bias sense
+schematic::heading "amplifier's bias sense"
+schematic::device pmos MPUB {vdda vss bsen vdda 0.3u 400u} "pull-up: 34-107 nA"
+schematic::device nmos MNBI {bsen bias vss vss 0.5u 100u} "bias sense: bsen falls as bias nears its final 1.41-1.68 V"
+schematic::device cmim CUPB {bsen vdda 12u 12u} "216 fF: bsen starts high against MPUB's channel charge"
+schematic::device pmos MPB1 {vdda bsen p2 vdda 1u 1u} "Schmitt trigger bsen to bokb"
+schematic::device pmos MPB2 {p2 bsen bokb vdda 1u 1u} "input pair"
+schematic::device pmos MPB3 {p2 bokb vss vdda 0.5u 2u} "feedback"
+schematic::device nmos MNB1 {m2 bsen vss vss 1u 1u} "input pair"
+schematic::device nmos MNB2 {bokb bsen m2 vss 1u 1u} "input pair"
+schematic::device nmos MNB3 {vdda bokb m2 vss 0.5u 2u} "feedback"
 
-# Start-up drive while act is high
+# Release: vref up, headroom and bias up
+# Released on vref alone, the reference collapsed once at ff, 105 C, 3.6 V: the amplifier, still unbiased, let pg rise.
+schematic::heading "act: released once both senses agree"
+schematic::device pmos MPA1 {vdda detb act vdda 0.5u 2u} "NAND: soft edges into act's load"
+schematic::device pmos MPA2 {vdda bokb act vdda 0.5u 2u} "NAND"
+schematic::device nmos MNA1 {act detb na vss 0.5u 2u} "NAND"
+schematic::device nmos MNA2 {na bokb vss vss 0.5u 2u} "NAND"
+schematic::device pmos MPI3 {vdda act actb vdda 2u 1u} "actb: MPSW, MPBS and the replica follow act's stage"
+schematic::device nmos MNI3 {actb act vss vss 1u 1u} "actb"
+
+# Start-up drive
 # A plain pull-down on pg drove the output device far past its final current, and vref rose to 3.4 V before the amplifier woke.
-schematic::device pmos MPINJ {vdda detb vref vdda 1u 10u} "feeds vref past the trip point: 6-16 uA"
+schematic::heading "drive while active"
+schematic::device pmos MPINJ {vdda detb vref vdda 1u 10u} "feeds vref up to the trip: 6-16 uA"
 # The amplifier's 1 uA bias alone charged its long devices' gates too late: pg, released unopposed, overshot vref to 1.39 V.
-# Much more current lifts the cascode gate (bias) through RN until the input pair cuts off: at 1/20 um start-up locked in a relaxation at ff, 105 C, 3.6 V.
-schematic::device pmos MPBS {vdda detb bias vdda 0.5u 100u} "fast bias start: 0.26-0.47 uA (lone device, ss -40 C 2.5 V to ff 105 C 3.6 V), early in the ramp"
-schematic::device pmos MPD {vdda x x vdda 11u 2u} "replica of the output device: pg no lower than a few uA of output"
-schematic::device pmos MPSW {x detb pg vdda 2u 0.5u} "joins pg to the replica while active"
+schematic::device pmos MPBS {vdda actb bias vdda 0.3u 60u} "fast bias start: 0.21-0.71 uA while active"
+schematic::device pmos MPD {vdda x x vdda 16u 2u} "replica of the output device: below the final output current at ss, -40 C, 3.6 V"
+schematic::device pmos MPSW {x actb pg vdda 2u 0.5u} "joins pg to the replica while active"
 schematic::device nmos MNPD {x act vss vss 1u 100u} "replica bias: 1.5-4 uA"
 schematic::device pmos MPX {vdda act x vdda 0.5u 1u} "released: x to vdda, else it floats at zero current"
 
 # Power-up state
-# A 150 fF CUP coupled the supply ramp into det and held the start-up on until the ramp ended, while vref ran past 1.2 V.
+schematic::heading "power-up state"
 schematic::device cmim CUP {det vdda 5u 5u} "40 fF: det starts high, little ramp coupling"
 schematic::device cmim CDN {detb vss 10u 10u} "150 fF: detb starts low"
 
 # Wire loads
 schematic::device cpara CWDET {det vss 2f} "wire load"
 schematic::device cpara CWDETB {detb vss 2f} "wire load"
+schematic::device cpara CWBSEN {bsen vss 2f} "wire load"
+schematic::device cpara CWPU1 {pu1 vss 2f} "wire load"
+schematic::device cpara CWPU2 {pu2 vss 2f} "wire load"
+schematic::device cpara CWPU3 {pu3 vss 2f} "wire load"
 schematic::device cpara CWACT {act vss 10f} "wire load: long net"
+schematic::device cpara CWACTB {actb vss 5f} "wire load"
 
 schematic::write [file join [file dirname [info script]] startup.sch]
