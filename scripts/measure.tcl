@@ -179,3 +179,42 @@ proc measure::breakpoint {temps currents fraction} {
     set slope [expr {$covariance / $variance}]
     return [expr {$mean_x - $mean_y / $slope}]
 }
+
+# Node voltages under an instance, from ngspice's listing of its vectors (display)
+# Only nodes of the netlist count: device-internal nodes carry a '#' and sit under the device's own prefix.
+proc measure::node_names {listing prefix} {
+    set all 0
+    set names {}
+    foreach line [split $listing \n] {
+        if {[regexp {^\s+(\S+?)\s*:\s*(\w+),\s*real} $line -> name kind]} {
+            incr all
+            if {$kind eq "voltage" && [string match $prefix* $name] && [string first # $name] < 0} {
+                lappend names $name
+            }
+        }
+    }
+    if {$all == 0} {
+        error "node_names: the listing holds no vectors"
+    }
+    if {[llength $names] == 0} {
+        error "node_names: no node under $prefix among $all vectors"
+    }
+    return [lsort $names]
+}
+
+# ngspice script that sets figure to the lowest voltage of any of the nodes over the whole record
+proc measure::lowest_script {names figure} {
+    if {[llength $names] == 0} {
+        error "lowest_script: no nodes"
+    }
+    if {![regexp {^[a-z_][a-z0-9_]*$} $figure]} {
+        error "lowest_script: '$figure' is not a figure name"
+    }
+    set first [lindex $names 0]
+    set lines [list *ng_script .control "let $figure = vecmin(v($first))" "set lowest_node = $first"]
+    foreach name [lrange $names 1 end] {
+        lappend lines "if vecmin(v($name)) < $figure" "let $figure = vecmin(v($name))" "set lowest_node = $name" end
+    }
+    lappend lines "echo lowest of [llength $names] nodes: \$lowest_node" .endc
+    return [join $lines \n]
+}
