@@ -14,7 +14,7 @@ CROSSINGS_CORES ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists layout extracted budgets rules mismatch pictures schematics guess main test signoff check clean npn selft crossings breakpoint_skew \
-	model_parameters flow plots
+	model_parameters flow plots dips
 
 all: netlists layout main
 
@@ -97,6 +97,10 @@ crossings: netlists
 
 breakpoint_skew: netlists
 	tclsh scripts/breakpoint_skew.tcl
+
+# Supply dips of every depth at every corner, recorded in doc/dips.md
+dips: netlists layout extracted
+	tclsh scripts/dips.tcl 2
 
 # Model parameters at typical for the register's bench, typed out by the model bench
 model_parameters: netlists layout extracted

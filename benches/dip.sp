@@ -1,0 +1,4 @@
+arkgap one supply dip, 1 us edges
+
+.include benches/dip.spice
+.end
