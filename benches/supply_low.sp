@@ -10,7 +10,7 @@ Vtest test_source 0 0
 * Slow fall of the supply: 10 us ramp, settled until 60 us, then down to 2.0 V at 1 V/ms.
 * A DC sweep down from the corner's supply in 10 mV steps needed gmin stepping at its first point and again
 * inside the start-up's dead band at ss, -40 C, where the stepping may land on another branch of the
-* hysteresis; the ramp keeps the circuit on its own branch.
+* hysteresis; the ramp keeps the circuit on its own branch. With 1 us steps an npn13G2 stalled during the ramp at ss, -40 C.
 .param fall={(vdd - 2.0) * 1m}
 .csparam stop_time = {60u + fall}
 .csparam top_time = {60u + (vdd - 2.5) * 1m}
@@ -18,7 +18,7 @@ Vsupply supply 0 pwl(0 0 10u {vdd} 60u {vdd} {60u + fall} 2.0)
 
 .control
 set stop = $&stop_time
-tran 50n $stop 0 1u uic
+tran 20n $stop 0 100n uic
 rusage cputime
 
 * Output as the supply passes 2.5 V on its way down
