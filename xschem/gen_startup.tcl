@@ -98,5 +98,11 @@ schematic::device cpara CWPU2 {pu2 vss 2f} "wire load"
 schematic::device cpara CWPU3 {pu3 vss 2f} "wire load"
 schematic::device cpara CWACT {act vss 10f} "wire load: long net"
 schematic::device cpara CWACTB {actb vss 5f} "wire load"
+schematic::device cpara CWBOKB {bokb vss 5f} "wire load"
+schematic::device cpara CWP1 {p1 vss 1f} "wire load"
+schematic::device cpara CWM1 {m1 vss 1f} "wire load"
+schematic::device cpara CWP2 {p2 vss 1f} "wire load"
+schematic::device cpara CWM2 {m2 vss 1f} "wire load"
+schematic::device cpara CWNA {na vss 1f} "wire load"
 
 schematic::write [file join [file dirname [info script]] startup.sch]

@@ -17,7 +17,7 @@ arkgap is a curvature-compensated 1.2 V bandgap reference for the 2.5 to 3.6 V a
                                    startup <------------------------------+     iref_gen <-- vref
 ```
 
-While vref is below its trip point, startup feeds vref, holds pg at a replica of the output device and speeds the amplifier's bias; it lets go once vref is up and VDDA has headroom above it.
+While vref is below its trip point, startup feeds vref, holds pg at a replica of the output device and speeds the amplifier's bias. It lets go of pg only once vref is up, VDDA has headroom above it and the amplifier's bias is up, and its senses end in Schmitt triggers, so it never rests half released.
 
 Leaf cells are xschem schematics under `xschem/`, most of them typed out by a generator script beside them (`gen_CELL.tcl`). The upper levels are hand-written SPICE: `spice/bgr_core.spice` (core, ladder and amplifier) and `spice/arkgap.spice` (the macro).
 

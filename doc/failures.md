@@ -120,6 +120,8 @@ The model bench's block runs of the trim ladder, and of the error amplifier at t
 
 What the CI run of commit bb16a11 still shows, by ngspice's notes in every run folder: whole-circuit operating points by gmin stepping in psrr at tt, 2.5 V (two: the operating point straight from a guess written for 3.3 V, and the AC run's), comp at tt and fast_hot, loop_iref at slow_cold, the model bench's whole-circuit sweep at slow_cold, the trim bench's sweep at slow_cold and its mismatch sample 9 at code 72 (one each); the block benches of error_amp (gain, every corner) and npn_array (dvbe, tt and fast_hot), which start from no guess, need it too. The CI run of commit 0537a60 stepped comp at slow_cold instead of tt and fast_hot, so which points fall short moves with small changes. These stay open (newton_ops).
 
+Once the guess set copynodesets, the whole circuit converged with the chains as drawn: psrr at fast_hot in 38 s and the trim bench at fast_hot without gmin stepping (scratch runs, 2026-12-25). The merge had also dropped 30 of each chain's 32 contact heads, 197.7 kohm simulated against 199.8 kohm drawn. scripts/chains.tcl is gone, and error_amp enters every bench through signoff's own extraction, each chain as its 16 drawn segments.
+
 ## Start-up overshoot back after the amplifier's fix
 
 In the CI run of commit 4fe48a2 the start-up peak was 1.387 V at ss, -40 C, 2.5 V and 1.266 V at tt, 3.6 V against 1.26 V, where the same benches gave 1.208 to 1.211 V before the error amplifier's load mirror went from 4/40 to 8/40 um and its wiring was rerouted (the mend was checked only at ss, -40 C, 3.6 V: 1.211 V). Node records of the whole circuit at ss, -40 C, 2.5 V showed the cause: ptat_gen sends the amplifier's 1 uA bias only once the supply ramp has ended, the bias node then took about 7 us to reach 0.94 V of its final 1.25 V, and when the start-up circuit released pg at 17.5 us the load mirror's gate (pm) was still at 2.25 V, so the mirror was off and nothing opposed the cascode's pull-down of pg: vref ran to 1.387 V before the mirror woke at 24 us. The wider mirror only moved that race. The start-up circuit now feeds 0.26 to 0.47 uA (the lone device at ss, -40 C, 2.5 V and ff, 105 C, 3.6 V) into the amplifier's bias while it is active (MPBS, 0.5/100 um, gated like MPINJ), from early in the ramp, so the bias and the mirror are near their final state at release: the peak is 1.213 to 1.237 V over the six corner runs, settling in 28 to 38 us, and 1.221 to 1.231 V after the supply dips. Kicks of 1/10 and 0.5/40 um had been tried and dropped before the mirror was widened (see Start-up overshoot). Here a first size of 1/20 um gave 1.230 V at ss, -40 C, 2.5 V, but at ff, 105 C, 3.6 V its current lifted the cascode gate through RN until the folding nodes reached the tail node, the input pair cut off and pg rose after every release: start-up locked in a relaxation between 0.35 and 0.9 V. 0.5/40 um locked the same way; 0.5/70 um (1.223 V) and 0.5/100 um did not. At ff, 105 C, 3.6 V the detector trips at about 0.55 V while the supply is still ramping, and vref falls back once before the second release; that was already so before this change, and it is why the fast start is kept small.
@@ -140,3 +142,24 @@ The model bench's first run at typical gave a ΔVBE fit residual of 201 uV where
 
 The model's first cut tracked the circuit within 0.075 mV at tt and 0.034 mV at slow_cold, but 0.34 to 0.41 mV at fast_hot, growing with temperature below the breakpoint too. Node records of the whole circuit at ff, 105 C, 3.6 V showed the B string carrying 0.039% less current than R1 (0.01% at 27 C): the ladder's PMOS switches have their wells on vdda, and their junctions leak about 3.3 nA into the string at 105 C, which flows in the diodes but not in R2b. Holding the blocks at the core's own node voltages (from the operating-point guess) in place of fixed ones did not change it. The ladder run now measures the leakage into the string and the dummy pair (the current leaving nb and qa less the forced 5 uA), and the model subtracts it from the resistor currents: 0.061 mV at fast_hot. The first I_COMP fit, a square and a cube from the breakpoint of sqrt(I_COMP), missed the squarer's sharp turn-on by 10 nA at 80 C (0.15 mV). The fit now searches the turn-on temperature in 0.1 K steps for a cubic that starts there.
 In the CI run of commit ad4dd89 the model then missed by 0.27 mV above 85 C at slow_cold: the curvature chain held vref at the guess of the reset code, 7 mV above the trimmed output there, so I_REF was 0.6% high and I_COMP turned on about 2 K late. The chain now runs with vref at 1.2 V and at 2% above, and the model moves I_COMP's turn-on with vref (about 250 K/V, 3 K for 1%): 0.029, 0.028 and 0.042 mV at tt, slow_cold and fast_hot in single-bench runs.
+
+## Start-up released before the amplifier was biased
+
+At ff, 105 C, 3.6 V the start-up released at 9.1 us with vref at 0.56 V while the amplifier's bias node was at 0.93 V of its final 1.68 V: det rested at 1.46 V, at the balance of the vref sense against its weak pull-up, and the inverter's threshold rose past it with the supply ramp. The unbiased amplifier let pg rise, vref fell to 0.29 V and the start-up engaged again. The same balance, vref near 0.69 V with det at 1.49 V, is a DC solution of the circuit. Four changes were tried in scratch runs of the whole circuit (2026-12-25):
+
+- A scaled copy of the amplifier's bias diode and RN in series with the vref sense, so that det could fall only once the bias node was high. Its threshold followed the pull-up current, so it rose by 0.3 to 0.43 V from 2.5 to 3.6 V, and with the injector still on while the detector waited, vref reached 1.84 V at ss, -40 C, 3.6 V.
+- A regenerative pull-up on det (a second long PMOS gated by detb) and a separate bias sense. The long device's gate capacitance coupled detb back into det, which then sat at the inverter's threshold for microseconds, and the new sense node started below ground.
+- Release on vref and bias together, with the injector stopped by a vref sense of its own and the replica biased from vref. The replica was then too weak at low vref, and vref stuck at 0.765 V at ff, 105 C, 3.6 V with the injector alone.
+- The built one: the vref and headroom sense (det) and a bias sense (bsen, a 0.5/100 um NMOS on the bias node against a long PMOS) each end in a Schmitt trigger, the injector stops at the vref trip, and pg is handed to the amplifier only when both are released. With the replica at 11/2 um the output overshot to 1.45 to 1.66 V at ss, -40 C, 3.6 V while the detector waited for the bias, since the replica then drove the output device past its final current; at 16/2 um it peaks at 1.217 V. Two runs stopped with 'timestep too small' at the release until the release gate and the Schmitt feedback devices were made weak (0.5/2 um) and MPBS and MNOKH small (0.3/60 um), which softens the edges that kicked the bias node and ok. The release sense's 0.5/40 and 0.5/60 um versions released at ff too early and overshot to 1.29 to 1.34 V.
+
+## Supply-sense dead band
+
+At ss, -40 C the supply sense's ok fell gradually below about 2.38 V, det parked at 0.9 to 1.0 V with act low, and MPSW, gated by detb, half conducted from node x, which MPX held at VDDA, so pg was pulled toward VDDA and vref followed VDDA - 1.13 V. MPSW, the replica's bias and MPX now all follow act, through the Schmitt triggers, so x is never at VDDA while MPSW conducts. ok's pull-down takes 28 to 45 nA from vref (two 0.5/100 um NMOS in series) where MNOKL, gated by VDDA, took 0.89 to 1.60 uA all the time, and MNOKH adds 0.27 to 0.54 uA while the start-up is active, which gives the supply sense its hysteresis.
+
+## Start-up pull-up nodes below ground, mended
+
+The inner nodes of the four series pull-ups carry the long channels' charge. With 2 fF of wiring they fell to -9 V in every ramp at fast_hot; 10 fF to ground left -0.7 to -1.3 V, and one 0.3/400 um device in place of the four took det to -0.43 to -0.51 V and slowed it through its own channel capacitance. A 40 fF MIM capacitor from each inner node to VDDA carries the nodes up with the ramp, and the lowest node of the cell in the start-up bench is now -0.002 to -0.083 V over the corners.
+
+## Ladder leakage into the B string
+
+The ladder's PMOS switches barely conducted at the string's 0.55 to 0.8 V, but their p+ junctions in a well at VDDA leaked 3.2 nA into the B string at ff, 105 C (block run at code 64), about 0.17 mV at vref, an error that is not proportional to absolute temperature and so survives the trim. The switches are now NMOS alone with their gates at VDDA: the string's leakage at ff, 105 C is 0.05 nA out of B and 0.01 nA out of A, and supply rejection at slow_cold rose from 58.2 to 66.4 dB, since the PMOS gates coupled VDDA into B as well (psrr at slow_cold on commit bdc01ae).
