@@ -4,7 +4,9 @@
 xdut vdda vddd 0 vref atest trim6 trim5 trim4 trim3 trim2 trim1 trim0 test_en arkgap
 Vlogic logic_source 0 {vddd}
 Vtest test_source 0 0
-.option method=gear reltol=1e-4
+* reltol 1e-5: at 1e-4 the step control lost the kit's npn13G2 at ss, -40 C at the start-up's switching
+* events ('timestep too small'), while runs that finished at both tolerances agree.
+.option method=gear reltol=1e-5
 
 * Dip: 10 us ramp, then from 50 us a fall to depth over edge, 20 us there and a rise over edge;
 * the record runs 60 us past the return. maxstep is coarser for slow edges only.

@@ -6,7 +6,9 @@ xdut vdda vddd 0 vref atest trim6 trim5 trim4 trim3 trim2 trim1 trim0 test_en ar
 Vsupply supply 0 pwl(0 0 10u {vdd})
 Vlogic logic_source 0 {vddd}
 Vtest test_source 0 0
-.option method=gear reltol=1e-4
+* reltol 1e-5: at 1e-4 the step control lost the kit's npn13G2 at ss, -40 C at the start-up's switching
+* events ('timestep too small'), while runs that finished at both tolerances agree.
+.option method=gear reltol=1e-5
 
 * Wrong state: the circuit powers up with vref held at 0.69 V through 100 ohm and the detector's node det
 * through 10 kohm at the balance found at ff, 105 C (1.49 of 3.6 V, scaled to the supply), until 40 us.

@@ -5,7 +5,9 @@ arkgap supply dips and returns
 xdut vdda vddd 0 vref atest trim6 trim5 trim4 trim3 trim2 trim1 trim0 test_en arkgap
 Vlogic logic_source 0 {vddd}
 Vtest test_source 0 0
-.option method=gear reltol=1e-4
+* reltol 1e-5: at 1e-4 the step control lost the kit's npn13G2 at ss, -40 C at the start-up's switching
+* events ('timestep too small'), while runs that finished at both tolerances agree.
+.option method=gear reltol=1e-5
 
 * Supply: 10 us ramp, then six dips with 1 us edges, each 20 us long and 60 us apart, to 1.6, 0.4, 2.2,
 * 1.2, 0.8 and 2.0 V. Shallow dips leave the amplifier's stack without headroom, which the start-up's

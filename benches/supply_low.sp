@@ -5,7 +5,9 @@ arkgap supply sense: lowest supply that holds the output
 xdut vdda vddd 0 vref atest trim6 trim5 trim4 trim3 trim2 trim1 trim0 test_en arkgap
 Vlogic logic_source 0 {vddd}
 Vtest test_source 0 0
-.option method=gear reltol=1e-4
+* reltol 1e-5: at 1e-4 the step control lost the kit's npn13G2 at ss, -40 C at the start-up's switching
+* events ('timestep too small'), while runs that finished at both tolerances agree.
+.option method=gear reltol=1e-5
 
 * Slow fall of the supply: 10 us ramp, settled until 60 us, then down to 2.0 V at 1 V/ms.
 * A DC sweep down from the corner's supply in 10 mV steps needed gmin stepping at its first point and again

@@ -186,7 +186,7 @@ proc top_of {names} {
 # no Metal2 on the strips, whose ends the kit draws 0.15 um from the gate straps (M2.b)
 set nm {guard 1 topc 1 botc 1 conn_gates 1 full_metal 1 viasrc 0 viadrn 0}
 set rs {bar 0 guard 1 vias 0}
-set nseg 16   ;# 388.96 um as 16 segments of 24.31 um, band 1 about 26 um tall
+set nseg 16   ;# RN 320 um as 16 segments of 20 um, RP 520 um as 16 of 32.5 um, band 1 about 34 um tall
 
 # Track pitch and channel margin
 set pitch 1.0
@@ -198,9 +198,9 @@ set chan_h 16.0   ;# room for up to 13 tracks
 # must match pg's, or the mirror turns the difference into a supply error
 set y1 [expr {$chan_h}]
 band $y1 0 3 [list \
-    [list RN rppd [concat w 0.5 l [expr {388.96 / $nseg}] nx $nseg $rs]] \
+    [list RN rppd [concat w 0.5 l [expr {320.0 / $nseg}] nx $nseg $rs]] \
     [list MNF sg13_hv_nmos [concat w 6 l 100 nf 2 $nm]] \
-    [list RP rppd [concat w 0.5 l [expr {388.96 / $nseg}] nx $nseg $rs]] \
+    [list RP rppd [concat w 0.5 l [expr {520.0 / $nseg}] nx $nseg $rs]] \
     [list MNC1 sg13_hv_nmos [concat w 4 l 2 nf 1 $nm]] \
     [list MNC2 sg13_hv_nmos [concat w 4 l 2 nf 1 $nm]] ]
 puts "error_amp: band 1 placed"

@@ -19,7 +19,7 @@ schematic::port opin pg 50
 schematic::port opin vref 100
 
 # Bias
-schematic::device rppd RN {ibias nb vss 0.5u 388.96u} "200k: fold sink VDS margin"
+schematic::device rppd RN {ibias nb vss 0.5u 320u} "164k: fold sinks and input pair both 50 mV over saturation"
 schematic::device nmos MNB {nb nb vss vss 4u 100u} "bias diode: long for offset"
 schematic::device nmos MNPB {pb nb vss vss 2u 100u} "0.5 uA to tail bias"
 schematic::device pmos MPPB {vdda pb pb vdda 2u 20u} "tail bias diode"
@@ -36,14 +36,14 @@ schematic::device nmos MNC1 {x ibias f1 vss 4u 2u} "cascode: small cap"
 schematic::device nmos MNC2 {pg ibias f2 vss 4u 2u} "cascode: small cap at pg"
 
 # PMOS cascode mirror load
-schematic::device rppd RP {pm x vss 0.5u 388.96u} "200k: load VSD margin"
+schematic::device rppd RP {pm x vss 0.5u 520u} "267k: load pair 50 mV over saturation at ss, -40 C"
 schematic::device pmos MPL2 {a1 x pm vdda 10u 2u} "cascode: weak inversion"
 schematic::device pmos MPR2 {a2 x pg vdda 10u 2u} "cascode: weak inversion"
 schematic::device pmos MPL1 {vdda pm a1 vdda 8u 40u} "load: long for offset, wide for VSG at ff, 105 C"
 schematic::device pmos MPR1 {vdda pm a2 vdda 8u 40u} "load: long for offset, wide for VSG at ff, 105 C"
 
 # Output device and compensation
-schematic::device pmos MOUT {vdda pg vref vdda 40u 2u 4} "output: 18-35 uA, VSG margin"
+schematic::device pmos MOUT {vdda pg vref vdda 40u 2u 4} "output: OUT_CURRENT, VSG margin"
 schematic::device cmim CC {pg vdda 50u 50u 4} "15 pF dominant pole to vdda"
 
 schematic::write [file join [file dirname [info script]] error_amp.sch]

@@ -36,11 +36,11 @@ schematic::device cmim CP3 {pu3 vdda 5u 5u} "40 fF: pu3 rides the ramp"
 
 # Schmitt trigger det to detb
 schematic::heading "Schmitt trigger det to detb"
-schematic::device pmos MPS1 {vdda det p1 vdda 1u 1u} "input pair"
-schematic::device pmos MPS2 {p1 det detb vdda 1u 1u} "input pair"
+schematic::device pmos MPS1 {vdda det p1 vdda 0.5u 2u} "input pair: weak, soft edges"
+schematic::device pmos MPS2 {p1 det detb vdda 0.5u 2u} "input pair"
 schematic::device pmos MPS3 {p1 detb vss vdda 0.5u 2u} "feedback: weak, soft edges"
-schematic::device nmos MNT1 {m1 det vss vss 1u 1u} "input pair"
-schematic::device nmos MNT2 {detb det m1 vss 1u 1u} "input pair"
+schematic::device nmos MNT1 {m1 det vss vss 0.5u 2u} "input pair"
+schematic::device nmos MNT2 {detb det m1 vss 0.5u 2u} "input pair"
 schematic::device nmos MNT3 {vdda detb m1 vss 0.5u 2u} "feedback: weak, soft edges"
 
 # Supply sense: held active while vdda is less than a PMOS threshold above vref
@@ -56,11 +56,11 @@ schematic::heading "amplifier's bias sense"
 schematic::device pmos MPUB {vdda vss bsen vdda 0.3u 400u} "pull-up: 34-107 nA"
 schematic::device nmos MNBI {bsen bias vss vss 0.5u 100u} "bias sense: bsen falls as bias nears its final 1.41-1.68 V"
 schematic::device cmim CUPB {bsen vdda 12u 12u} "216 fF: bsen starts high against MPUB's channel charge"
-schematic::device pmos MPB1 {vdda bsen p2 vdda 1u 1u} "Schmitt trigger bsen to bokb"
-schematic::device pmos MPB2 {p2 bsen bokb vdda 1u 1u} "input pair"
+schematic::device pmos MPB1 {vdda bsen p2 vdda 0.5u 2u} "Schmitt trigger bsen to bokb: weak, soft edges"
+schematic::device pmos MPB2 {p2 bsen bokb vdda 0.5u 2u} "input pair"
 schematic::device pmos MPB3 {p2 bokb vss vdda 0.5u 2u} "feedback"
-schematic::device nmos MNB1 {m2 bsen vss vss 1u 1u} "input pair"
-schematic::device nmos MNB2 {bokb bsen m2 vss 1u 1u} "input pair"
+schematic::device nmos MNB1 {m2 bsen vss vss 0.5u 2u} "input pair"
+schematic::device nmos MNB2 {bokb bsen m2 vss 0.5u 2u} "input pair"
 schematic::device nmos MNB3 {vdda bokb m2 vss 0.5u 2u} "feedback"
 
 # Release: vref up, headroom and bias up
@@ -70,19 +70,24 @@ schematic::device pmos MPA1 {vdda detb act vdda 0.5u 2u} "NAND: soft edges into 
 schematic::device pmos MPA2 {vdda bokb act vdda 0.5u 2u} "NAND"
 schematic::device nmos MNA1 {act detb na vss 0.5u 2u} "NAND"
 schematic::device nmos MNA2 {na bokb vss vss 0.5u 2u} "NAND"
-schematic::device pmos MPI3 {vdda act actb vdda 2u 1u} "actb: MPSW, MPBS and the replica follow act's stage"
-schematic::device nmos MNI3 {actb act vss vss 1u 1u} "actb"
+schematic::device pmos MPI3 {vdda act actb vdda 0.5u 2u} "actb: MPSW, MPBS and the replica follow act's stage; soft edges"
+schematic::device nmos MNI3 {actb act vss vss 0.5u 2u} "actb"
 
 # Start-up drive
 # A plain pull-down on pg drove the output device far past its final current, and vref rose to 3.4 V before the amplifier woke.
 schematic::heading "drive while active"
-schematic::device pmos MPINJ {vdda detb vref vdda 1u 10u} "feeds vref up to the trip: 6-16 uA"
+schematic::device pmos MPINJ {vdda detb vref vdda 1u 30u} "feeds vref up to the trip: INJ_CURRENT"
 # The amplifier's 1 uA bias alone charged its long devices' gates too late: pg, released unopposed, overshot vref to 1.39 V.
 schematic::device pmos MPBS {vdda actb bias vdda 0.3u 60u} "fast bias start: 0.21-0.71 uA while active"
 schematic::device pmos MPD {vdda x x vdda 16u 2u} "replica of the output device: below the final output current at ss, -40 C, 3.6 V"
 schematic::device pmos MPSW {x actb pg vdda 2u 0.5u} "joins pg to the replica while active"
-schematic::device nmos MNPD {x act vss vss 1u 100u} "replica bias: 1.5-4 uA"
+schematic::device nmos MNPD {x act xo vss 1u 100u} "replica bias: 1.5-4 uA"
+# In a dip below about vref plus a threshold the output device ran in triode at the replica's gate voltage,
+# held vref within 50 mV of VDDA and carried it to 1.44 V on the return; with no headroom it is held off instead.
+schematic::device nmos MNPDOK {xo ok vss vss 1u 1u} "replica off while ok is low: pg rises to an idle replica"
 schematic::device pmos MPX {vdda act x vdda 0.5u 1u} "released: x to vdda, else it floats at zero current"
+# With no headroom the amplifier pulled pg to its bottom past the idle replica, and vref followed VDDA within 50 mV.
+schematic::device pmos MPOFF {vdda ok pg vdda 0.5u 1u} "no headroom (ok low): output device off"
 
 # Power-up state
 schematic::heading "power-up state"
@@ -104,5 +109,6 @@ schematic::device cpara CWM1 {m1 vss 1f} "wire load"
 schematic::device cpara CWP2 {p2 vss 1f} "wire load"
 schematic::device cpara CWM2 {m2 vss 1f} "wire load"
 schematic::device cpara CWNA {na vss 1f} "wire load"
+schematic::device cpara CWXO {xo vss 1f} "wire load"
 
 schematic::write [file join [file dirname [info script]] startup.sch]
