@@ -77,7 +77,14 @@ foreach {corner temp} $points {
     lappend jobs $corner $temp [list 64] ${corner}_$temp
 }
 lappend jobs tt 27 [lrange $codes 0 15] cover_a tt 27 [lrange $codes 16 end] cover_b
+# Runs at once: the first argument, else all
+set limit [expr {[llength $argv] > 0 ? [lindex $argv 0] : [llength $jobs] / 4}]
+set started {}
 foreach {corner temp list name} $jobs {
+    while {[llength $started] - [llength [glob -nocomplain -directory $folder *.rc]] >= $limit} {
+        after 500
+    }
+    lappend started $name
     set channel [open [file join $folder $name.sp] w]
     puts $channel [join [deck $corner $temp $list $name] \n]
     puts $channel ".end"
