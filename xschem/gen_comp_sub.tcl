@@ -12,7 +12,7 @@ schematic::ports -400 {iopin vdda iopin vss ipin ip4 ipin iref_sub opin ipl}
 
 # I_REF mirror
 schematic::heading "I_REF mirror, low-voltage cascode"
-schematic::device rppd RC {iref_sub gu vss 1e-6 41.3e-6 1 7} "87 kohm: 0.19 V drain headroom for the mirror"
+schematic::device rppd RC {iref_sub gu vss 1e-6 41.3e-6 1 9} "108 kohm: 0.24 V drain headroom for the mirror"
 schematic::device nmos MNR1 {gu iref_sub s1 vss 8u 2u} "cascode of the diode side"
 schematic::device nmos MNR2 {s1 gu vss vss 8u 20u} "mirror 2.2 uA, 160 um2: 0.4% match"
 schematic::device nmos MNR3 {ip4 iref_sub s2 vss 8u 2u} "cascode: keeps the ratio through the breakpoint"
