@@ -32,7 +32,7 @@ schematic::device pmos MPC1 {vdda vp dc vdda 4u 20u} "copy of I_PTAT for the bia
 schematic::device pmos MPC2 {dc vcasp vbn dc 4u 2u} "cascode"
 schematic::device nmos MNC1 {vbn vbn vss vss 4u 10u} "nmos diode, also feeds the start-up sense"
 schematic::device nmos MNC2 {vcasp vbn vss vss 4u 10u} "sink for the cascode diode"
-schematic::device pmos MPC3 {vdda vcasp vcasp vdda 2u 20u} "half width: VSG 0.2 V above the cascodes, mirrors keep 0.4 V VSD"
+schematic::device pmos MPC3 {vdda vcasp vcasp vdda 2u 20u} "half width: VSG 0.39 to 0.69 V above the cascodes, which is the mirrors' VSD, 0.16 V over saturation at least"
 
 # Start-up
 schematic::heading "start-up"
@@ -47,8 +47,7 @@ schematic::device nmos MNS4 {vp start xa vss 0.5u 10u} "needed at ss, 2.5 V, -40
 schematic::heading "outputs, cascoded, all sourced"
 schematic::device pmos MPO1 {vdda vp do1 vdda 16u 20u} "ip4 = 4 I_PTAT, 2 uA to comp_sub"
 schematic::device pmos MPO2 {do1 vcasp ip4 do1 16u 2u} "cascode"
-schematic::device pmos MPO3 {vdda vp do2 vdda 8u 20u} "iamp = 2 I_PTAT, 1 uA"
-schematic::device pmos MPO4 {do2 vcasp iamp do2 8u 2u} "cascode"
+schematic::device pmos MPO3 {vdda vp iamp vdda 8u 20u} "iamp = 2 I_PTAT, 1 uA; no cascode, since iamp sits at 1.4 to 1.7 V"
 schematic::device pmos MPO5 {vdda vp do3 vdda 8u 20u} "iiref = 2 I_PTAT, 1 uA bias of iref_gen"
 schematic::device pmos MPO6 {do3 vcasp iiref do3 8u 2u} "cascode"
 schematic::device pmos MPO7 {vdda vp do4 vdda 8u 20u} "ivp = 2 I_PTAT, 1 uA to the test resistor"
