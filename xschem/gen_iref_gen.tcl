@@ -15,7 +15,7 @@ schematic::heading "bias from iiref (1 uA sunk)"
 schematic::device nmos MNB1 {iiref iiref vss vss 4u 10u 1 2} "diode for the 1 uA iiref"
 schematic::device nmos MNB2 {tail iiref vss vss 4u 10u} "ota tail 0.5 uA"
 schematic::device nmos MNB3 {vcasp iiref vss vss 4u 10u} "0.5 uA into the cascode diode"
-schematic::device pmos MPB1 {vdda vcasp vcasp vdda 2u 20u} "cascode bias: VSG above the mirror devices by about 0.3 V"
+schematic::device pmos MPB1 {vdda vcasp vcasp vdda 2u 20u} "cascode bias: VSG 57 to 270 mV above the mirror devices', which keep 0.36 to 0.7 V VSD, 92 mV over saturation at least"
 
 # Operational amplifier
 schematic::heading "ota, nmos input"
@@ -23,7 +23,7 @@ schematic::device nmos MNI1 {dl vfb tail vss 5u 5u} "input from R4: 1.4 mV VT si
 schematic::device nmos MNI2 {pg vref tail vss 5u 5u} "input from vref, gate only: no DC current"
 schematic::device pmos MPL1 {vdda dl dl vdda 4u 20u} "mirror load"
 schematic::device pmos MPL2 {vdda dl pg vdda 4u 20u} "mirror load, output side"
-schematic::device cmim CC {pg vdda 60e-6 60e-6} "dominant pole 5.4 pF: PM 55 deg, GM 14.5 dB at the three corners"
+schematic::device cmim CC {pg vdda 60e-6 60e-6} "dominant pole 5.4 pF: PM 53 to 54 deg, GM 14.2 to 14.6 dB at the three corners"
 
 # Reference device and R4
 schematic::heading "reference device and R4"
