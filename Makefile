@@ -11,9 +11,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 MISMATCH_CORES ?= 8
 CROSSINGS_CORES ?= 2
+MARGINS_CORES ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout extracted budgets rules mismatch pictures schematics guess main test signoff check clean npn selft crossings breakpoint_skew \
+.PHONY: all netlists layout extracted budgets rules mismatch pictures schematics guess main test signoff check clean npn selft crossings margins breakpoint_skew \
 	model_parameters flow plots
 
 all: netlists layout main
@@ -97,6 +98,10 @@ mismatch: netlists layout extracted
 
 crossings: netlists
 	tclsh scripts/crossings.tcl $(CROSSINGS_CORES)
+
+# Saturation margins of every MOS device at the corners and crossings, into doc/margins.md
+margins: netlists
+	tclsh scripts/margins.tcl $(MARGINS_CORES)
 
 breakpoint_skew: netlists
 	tclsh scripts/breakpoint_skew.tcl
