@@ -42,9 +42,18 @@ set deck [join [list "arkgap reference-current loop gain" ".include [ngspice::se
     "Vsupply supply 0 {vdd}" "Vlogic logic_source 0 {vddd}" "Vtest test_source 0 0" \
     ".control" "ac dec 40 0.01 10g" \
     "let tloop = -v(xdut.xtop.xiref.vfb) / v(xdut.xtop.xiref.vfb_forward)" ".endc" \
-    ".include [file join $root benches margins.spice]"] \n]
+    ".include [file join $root benches margins.spice]" \
+    "* The OTA's own loop, with the return through vref taken out: above the breakpoint vref follows I_REF" \
+    "* through the curvature chain (about 3.4% of vfb's swing at fast_hot), and that second return into the" \
+    "* OTA's other input caps the gain seen at vfb_forward near 1 / 3.4% (29 dB) there, while the OTA's own" \
+    "* loop keeps about 70 dB." \
+    ".control" "let tota = -v(xdut.xtop.xiref.vfb) / (v(xdut.xtop.xiref.vfb_forward) - v(vref))" \
+    "let ota_gain_db = db(tota)" "meas ac ota_dc_gain_db find ota_gain_db at=0.01" \
+    "let vref_return = abs(v(vref) / v(xdut.xtop.xiref.vfb))" "meas ac vref_return_pct find vref_return at=0.01" \
+    "let vref_return_pct = vref_return_pct * 100" "print ota_dc_gain_db vref_return_pct" ".endc"] \n]
 # The -180 degree crossing may lie beyond the sweep; margins.spice then takes the last gain
 set output [ngspice::run loop $deck {{^Error: measure +f180 } {meas ac f180 .* failed}}]
-foreach name {dc_gain_db crossover_hz pm_deg gm_db} value [measure::values $output {dc_gain_db crossover_hz pm_deg gm_db}] {
+set names {dc_gain_db crossover_hz pm_deg gm_db ota_dc_gain_db vref_return_pct}
+foreach name $names value [measure::values $output $names] {
     puts "$name = $value"
 }
