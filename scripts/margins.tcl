@@ -24,7 +24,7 @@ set chosen $arguments
 # The three corners and the two crossings, at 27 C and at their own ends of the range, tt and ss at -40 and
 # 105 C too; the rectifier is on at 105 C only. Each case starts from the guess at a point that Newton reaches
 # from it (the guess holds each corner at 27 C and at its own end), then sweeps VDDA or the temperature
-# to the case: ss at 105 C from 27 C in 0.5 C steps, ff at 2.5 V and 27 C down from 3.6 V in 50 mV steps.
+# to the case: ss at 105 C from 27 C in 0.5 C steps, ff at 2.5 V down from 3.6 V in 50 mV steps.
 set cases {}
 foreach {group process passive vddd vdd temps} {
     tt    tt typ 1.2  3.3 {-40 27 105}
@@ -38,8 +38,8 @@ foreach {group process passive vddd vdd temps} {
         set start [list $vdd $temp]
         if {$process eq "ss" && $temp == 105} {
             set start [list $vdd 27]
-        } elseif {$process eq "ff" && $vdd == 2.5 && $temp == 27} {
-            set start [list 3.6 27]
+        } elseif {$process eq "ff" && $vdd == 2.5} {
+            set start [list 3.6 $temp]
         }
         if {[llength $chosen] == 0 || $name in $chosen || $group in $chosen} {
             lappend cases $name $process $passive $vddd $vdd $temp $start
