@@ -67,8 +67,6 @@ set roles {
     {xsquare.xmpk3}               "drain end"
     {xsquare.xmnk*}               "lower part of a series stack"
     {xsquare.xmpk*}               "lower part of a series stack"
-    {xsquare.xmpl*}               "hot"
-    {xsquare.xm[1-6]}             "hot"
     {xsquare.xmpo*}               "hot"
     {xsquare.xmno*}               "hot"
     {xsub.xmnz*}                  "hot"
@@ -293,6 +291,7 @@ puts "margins: every device at every case in [file join $folder margins.txt]"
 # Least margin of each device where it is meant to be saturated
 set names {tt "tt, 3.3 V" ss2v5 "ss, 2.5 V" ff3v6 "ff, 3.6 V" ss3v6 "ss, 3.6 V" ff2v5 "ff, 2.5 V"}
 set table {}
+set skipped [dict create]
 set low {}
 foreach {path model} $mos {
     set role [role $path]
@@ -312,8 +311,13 @@ foreach {path model} $mos {
         }
     }
     if {$least eq ""} {
-        set shown "not judged"
-        set place "-"
+        set group [join [lrange [split $path .] 0 end-1] .]
+        set key [list $group $role]
+        if {![dict exists $skipped $key]} {
+            lappend table [list skipped $key]
+        }
+        dict lappend skipped $key [lindex [split $path .] end]
+        continue
     } else {
         lassign $at name current
         lassign [split $name _] group temp
@@ -328,6 +332,17 @@ foreach {path model} $mos {
     set label [expr {[dict exists $labels $role] ? [dict get $labels $role] : $role}]
     lappend table "| $path | $label | $shown | $place |"
 }
+set rows {}
+foreach row $table {
+    if {[lindex $row 0] eq "skipped"} {
+        lassign [lindex $row 1] group role
+        set names [dict get $skipped [list $group $role]]
+        set shown [expr {[llength $names] > 6 ? "[llength $names] devices" : [join $names {, }]}]
+        set row "| $group: $shown | $role | not judged | - |"
+    }
+    lappend rows $row
+}
+set table $rows
 foreach line $low {
     puts "margins: under 50 mV: $line"
 }
@@ -348,7 +363,7 @@ if {[llength $chosen] == 0 && [llength $failures] == 0} {
         }
     }
     set lines [list "# Saturation margins" "" \
-        "This record gives each MOS device's margin of saturation: VDS - VDSAT for an NMOS, VSD - VSDsat for a PMOS, as the kit's PSP model prints them, so a positive figure means saturated. You get it with \`make margins\` (scripts/margins.tcl), which solves the whole circuit on its schematic netlists at the reset code in normal mode, from the bench guess, at five cases: the three corners' transistors and supplies (tt at 3.3 V, ss at 2.5 V, ff at 3.6 V) and the two crossings (ss at 3.6 V, ff at 2.5 V), each with its corner's passives, at -40, 27 and 105 C. The rectifier and the squarer conduct at 105 C only, so their devices are judged there; every other analog device is judged at all fifteen points. Switches, logic and the start-up circuit are listed and not judged. A series stack of long devices (the squarer's 2 nA bleeds) is judged at its drain end. Every figure under 50 mV is a device to mend. The run prints every device at every point into build/margins/margins.txt." "" \
+        "This record gives each MOS device's margin of saturation: VDS - VDSAT for an NMOS, VSD - VSDsat for a PMOS, as the kit's PSP model prints them, so a positive figure means saturated. You get it with \`make margins\` (scripts/margins.tcl), which solves the whole circuit on its schematic netlists at the reset code in normal mode, from the bench guess, at the three corners' transistors and supplies (tt at 3.3 V, ss at 2.5 V, ff at 3.6 V) and the two crossings (ss at 3.6 V, ff at 2.5 V), each with its corner's passives: at 27 C and at the corner's own end of the range, with tt and ss at both ends, thirteen points in all. Each point is reached by Newton from the guess or by a sweep from such a point. The rectifier conducts above the breakpoint only, so the devices that carry its current (comp_sub's subtraction and diode, the squarer's rectifier and output) are judged at 105 C; every other analog device is judged at every point. Switches, logic and the start-up circuit are not judged and are listed a group to a line. A series stack of long devices (the squarer's 2 nA bleeds) is judged at its drain end. Every figure under 50 mV is a device to mend. The run prints every device at every point into build/margins/margins.txt." "" \
         "Written by scripts/margins.tcl from the run of $run on $date." "" \
         "| Device | Role | Least margin (mV) | Where (transistors, VDDA, temperature, drain current) |" "|---|---|---|---|" {*}$table]
     if {[llength $stepped] > 0} {
