@@ -43,7 +43,7 @@ schematic::device pmos MPL1 {vdda pm a1 vdda 8u 40u} "load: long for offset, wid
 schematic::device pmos MPR1 {vdda pm a2 vdda 8u 40u} "load: long for offset, wide for VSG at ff, 105 C"
 
 # Output device and compensation
-schematic::device pmos MOUT {vdda pg vref vdda 40u 2u 4} "output: OUT_CURRENT, VSG margin"
+schematic::device pmos MOUT {vdda pg vref vdda 40u 2u 4} "output: 14.5-22 uA over the corners and crossings, VSG margin"
 schematic::device cmim CC {pg vdda 50u 50u 4} "15 pF dominant pole to vdda"
 
 schematic::write [file join [file dirname [info script]] error_amp.sch]

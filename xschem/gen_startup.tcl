@@ -76,7 +76,7 @@ schematic::device nmos MNI3 {actb act vss vss 0.5u 2u} "actb"
 # Start-up drive
 # A plain pull-down on pg drove the output device far past its final current, and vref rose to 3.4 V before the amplifier woke.
 schematic::heading "drive while active"
-schematic::device pmos MPINJ {vdda detb vref vdda 1u 30u} "feeds vref up to the trip: INJ_CURRENT"
+schematic::device pmos MPINJ {vdda detb vref vdda 1u 10u} "feeds vref up to the trip: 6-16 uA"
 # The amplifier's 1 uA bias alone charged its long devices' gates too late: pg, released unopposed, overshot vref to 1.39 V.
 schematic::device pmos MPBS {vdda actb bias vdda 0.3u 60u} "fast bias start: 0.21-0.71 uA while active"
 schematic::device pmos MPD {vdda x x vdda 16u 2u} "replica of the output device: below the final output current at ss, -40 C, 3.6 V"
