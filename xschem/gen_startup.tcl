@@ -79,7 +79,7 @@ schematic::heading "drive while active"
 schematic::device pmos MPINJ {vdda detb vref vdda 1u 10u} "feeds vref up to the trip: 6-16 uA"
 # The amplifier's 1 uA bias alone charged its long devices' gates too late: pg, released unopposed, overshot vref to 1.39 V.
 schematic::device pmos MPBS {vdda actb bias vdda 0.3u 60u} "fast bias start: 0.21-0.71 uA while active"
-schematic::device pmos MPD {vdda x x vdda 16u 2u} "replica of the output device: below the final output current at ss, -40 C, 3.6 V"
+schematic::device pmos MPD {vdda x x vdda 16u 2u} "replica of the output device: 24/2 um stuck vref at 0.64 V at ff, 105 C, 2.5 V, 11/2 um overshot it to 1.45 V at ss, -40 C, 3.6 V"
 schematic::device pmos MPSW {x actb pg vdda 2u 0.5u} "joins pg to the replica while active"
 schematic::device nmos MNPD {x act xo vss 1u 100u} "replica bias: 1.5-4 uA"
 # In a dip below about vref plus a threshold the output device ran in triode at the replica's gate voltage,
