@@ -10,6 +10,30 @@ set fixture "[file join $root benches design.spice]\n.include [file join $root b
 set dut "xdut vdda vddd 0 vref atest trim6 trim5 trim4 trim3 trim2 trim1 trim0 test_en arkgap"
 set guess [file join $root benches guess_full.spice]
 
+# Options: --every-sample sweeps every mismatch sample; --mismatch-in CELLS (comma-separated, or none)
+# keeps mismatch in those cells alone, through a copy of the cells in which the others are nominal.
+set record 0
+set netlist ""
+for {set index 0} {$index < [llength $argv]} {incr index} {
+    set option [lindex $argv $index]
+    if {$option eq "--every-sample"} {
+        set record 1
+    } elseif {$option eq "--mismatch-in" && $index + 1 < [llength $argv]} {
+        incr index
+        set keep [split [lindex $argv $index] ,]
+        if {$keep eq "none"} {
+            set keep {}
+        }
+        source [file join $root scripts nominal.tcl]
+        set netlist [file join [ngspice::setting DIR] cells_split.spice]
+        set counts [nominal::write [ngspice::setting NETLIST] $keep \
+            [nominal::models_folder [ngspice::setting HEADER]] $netlist]
+        puts "trim: mismatch in [expr {[llength $keep] ? [join $keep {, }] : {no cell}}]; nominal: $counts"
+    } else {
+        error "trim: unknown option '$option'"
+    }
+}
+
 # Output at one code, 27 C; a code measured once is not simulated again
 set measured [dict create]
 proc output_at {code} {
@@ -17,7 +41,7 @@ proc output_at {code} {
     if {[dict exists $measured $code]} {
         return [dict get $measured $code]
     }
-    set deck [ngspice::head "arkgap trim point, code $code"]
+    set deck [ngspice::head "arkgap trim point, code $code" $::netlist]
     append deck "\n.include $fixture\n$dut\n"
     append deck "Vsupply supply 0 {vdd}\nVlogic logic_source 0 {vddd}\nVtest test_source 0 0\n"
     set value [lindex [ngspice::temperature_sweep code_$code $deck 27 {v(vref)} $guess "alterparam code = $code\nreset"] 0 0]
@@ -41,7 +65,6 @@ puts "error_trimmed_pct = [expr {($trimmed - $target) / $target * 100}]"
 
 # Mismatch samples stop here: the temperature coefficient is judged at the corners
 # The mismatch record (--every-sample) sweeps every sample, in 15 C steps, with I_COMP probed.
-set record [expr {[lindex $argv 0] eq "--every-sample"}]
 if {!$record && [info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
     puts "trim: mismatch sample $::env(SIGNOFF_SEED), no temperature sweep"
     exit 0
@@ -54,7 +77,7 @@ for {set temp -40} {$temp < 105} {incr temp $step} {
     lappend temps $temp
 }
 lappend temps 105
-set deck [ngspice::head "arkgap trimmed output over temperature, code $code"]
+set deck [ngspice::head "arkgap trimmed output over temperature, code $code" $netlist]
 if {$record} {
     source [file join $root scripts probe.tcl]
     set probed [probe::write $root [ngspice::setting DIR]]

@@ -10,9 +10,12 @@ proc ngspice::setting {name} {
     return $::env(SIGNOFF_$name)
 }
 
-# Deck head: models and corner, then the cells
-proc ngspice::head {title} {
-    return [join [list $title ".include [ngspice::setting HEADER]" ".include [ngspice::setting NETLIST]"] \n]
+# Deck head: models and corner, then the cells (signoff's, or a copy given in netlist)
+proc ngspice::head {title {netlist ""}} {
+    if {$netlist eq ""} {
+        set netlist [ngspice::setting NETLIST]
+    }
+    return [join [list $title ".include [ngspice::setting HEADER]" ".include $netlist"] \n]
 }
 
 # Run one deck in the bench folder and return what it printed
