@@ -13,7 +13,7 @@ MISMATCH_CORES ?= 8
 CROSSINGS_CORES ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout extracted budgets rules mismatch pictures schematics guess main test signoff check clean npn selft crossings breakpoint_skew \
+.PHONY: all netlists layout extracted budgets rules mismatch mismatch_split pictures schematics guess main test signoff check clean npn selft crossings breakpoint_skew \
 	model_parameters flow plots
 
 all: netlists layout main
@@ -94,6 +94,10 @@ plots: netlists layout extracted
 # Records too long for CI, with their results in doc/
 mismatch: netlists layout extracted
 	tclsh scripts/mismatch.tcl $(MISMATCH_CORES)
+
+# The record split by block; MISMATCH_SPLIT_OPTIONS such as -samples 3 -j 3 -keep
+mismatch_split: netlists layout extracted
+	tclsh scripts/mismatch_split.tcl $(MISMATCH_SPLIT_OPTIONS)
 
 crossings: netlists
 	tclsh scripts/crossings.tcl $(CROSSINGS_CORES)

@@ -78,7 +78,19 @@ foreach {name words} {tc_ppm "TC after trim (ppm/C)" departure_mv "Largest depar
         icomp_105_na "I_COMP at 105 C (nA)" error_untrimmed_pct "Error before trim (%)"} {
     lappend lines [format "| %s | %.4g | %.4g | %.4g | %.4g |" $words {*}[dict get $summary $name]]
 }
-set channel [open [file join $root doc mismatch.md] w]
-puts $channel [join $lines \n]
+# Sections after the record's own are kept
+set path [file join $root doc mismatch.md]
+set kept {}
+if {[file exists $path]} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set start [lsearch -glob [split $text \n] "## *"]
+    if {$start >= 0} {
+        set kept [list "" {*}[split [string trimright [join [lrange [split $text \n] $start end] \n] \n] \n]]
+    }
+}
+set channel [open $path w]
+puts $channel [join [concat $lines $kept] \n]
 close $channel
 puts "mismatch: wrote doc/mismatch.md"

@@ -1,0 +1,199 @@
+#!/usr/bin/env tclsh
+# Mismatch record split by block
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts spread.tcl]
+set out [file join $root build mismatch_split]
+set config [file join $root benches mismatch.toml]
+set names {tc_ppm departure_mv icomp_105_na error_untrimmed_pct code}
+
+# Options: -samples N, -j N (ngspice processes at once), -keep (reuse finished runs of this commit)
+set samples 30
+set cores 3
+set keep 0
+for {set index 0} {$index < [llength $argv]} {incr index} {
+    set option [lindex $argv $index]
+    switch -- $option {
+        -samples - -j {
+            set value [lindex $argv [incr index]]
+            if {![string is integer -strict $value] || $value < ($option eq "-j" ? 1 : 2)} {
+                error "mismatch_split: $option takes a whole number, not '$value'"
+            }
+            set [expr {$option eq "-j" ? "cores" : "samples"}] $value
+        }
+        -keep {
+            set keep 1
+        }
+        default {
+            error "mismatch_split: unknown option '$option'"
+        }
+    }
+}
+
+# Commit of the run, read before it starts
+set commit [string trim [exec git -C $root rev-parse --short HEAD]]
+if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
+    append commit " with uncommitted changes"
+}
+
+# Groups: the split benches of the record's configuration and the cells they keep mismatch in
+set channel [open $config]
+set text [read $channel]
+close $channel
+set groups {}
+foreach {match bench cells} [regexp -all -inline {name = "(split_\w+)"\s*\ncommand = "[^"]*--mismatch-in (\S+)"} $text] {
+    if {$cells ne "none"} {
+        lappend groups $bench [split $cells ,]
+    }
+}
+if {[llength $groups] == 0} {
+    error "mismatch_split: $config has no split bench"
+}
+
+# One signoff run; a finished run of this commit is kept with -keep
+proc run {bench count} {
+    global out config cores commit keep names
+    set folder [file join $out $bench]
+    set stamp [file join $folder commit.txt]
+    if {$keep && [file exists $stamp]} {
+        set channel [open $stamp]
+        set stamped [string trim [read $channel]]
+        close $channel
+        if {$stamped eq "$commit $count"} {
+            puts "mismatch_split: $bench kept from an earlier run of commit $commit"
+            return $folder
+        }
+    }
+    file delete -force $folder
+    set started [clock seconds]
+    puts "mismatch_split: $bench, [expr {$count ? "$count samples" : "nominal"}], $cores at once"
+    set status [catch {exec signoff sim $config $bench --corner tt --samples $count -j $cores --out $folder \
+        >@ stdout 2>@ stderr} message]
+    if {$status} {
+        puts "mismatch_split: signoff sim of $bench ended with an error: $message"
+    }
+    puts "mismatch_split: $bench took [expr {([clock seconds] - $started) / 60}] min"
+    set channel [open $stamp w]
+    puts $channel "$commit $count"
+    close $channel
+    return $folder
+}
+
+# Figures of every sample of a run
+proc figures {bench folder count} {
+    global names
+    set table {}
+    for {set sample 1} {$sample <= $count} {incr sample} {
+        set row [spread::sample [file join $folder spec $bench tt_sample_$sample] $names]
+        lappend table $row
+        puts [format "mismatch_split: %s sample %2d  TC %.2f ppm/C  departure %.3f mV  I_COMP %.1f nA  untrimmed %+.3f%%  code %d" \
+            $bench $sample {*}$row]
+    }
+    return $table
+}
+
+# One column of a table
+proc column {table index} {
+    set values {}
+    foreach row $table {
+        lappend values [lindex $row $index]
+    }
+    return $values
+}
+
+# Check: all cells nominal gives the nominal figures
+puts "mismatch_split: check that a run with every cell nominal gives the nominal figures"
+set nominal [spread::sample [file join [run record 0] spec record tt] $names]
+set none [figures split_none [run split_none 2] 2]
+foreach row $none {
+    foreach name $names value $row reference $nominal {
+        if {abs($value - $reference) > 1e-3 * max(abs($reference), 1e-3)} {
+            error "mismatch_split: with every cell nominal, $name is $value against $reference nominal"
+        }
+    }
+}
+puts [format "mismatch_split: nominal TC %.3f ppm/C, I_COMP %.2f nA, untrimmed %+.4f%%; every cell nominal gives the same" \
+    [lindex $nominal 0] [lindex $nominal 2] [lindex $nominal 3]]
+
+# Groups, then the whole record
+set tables [dict create]
+foreach {bench cells} $groups {
+    dict set tables $bench [figures $bench [run $bench $samples] $samples]
+}
+dict set tables record [figures record [run record $samples] $samples]
+
+# Check: every group's sample differs from the whole record's and from nominal
+foreach {bench cells} $groups {
+    foreach row [dict get $tables $bench] whole [dict get $tables record] {
+        if {[lindex $row 0] == [lindex $whole 0] && [lindex $row 3] == [lindex $whole 3]} {
+            error "mismatch_split: a sample of $bench equals the whole record's"
+        }
+        if {abs([lindex $row 3] - [lindex $nominal 3]) < 1e-6} {
+            puts "mismatch_split: note: a sample of $bench has the nominal error before trim"
+        }
+    }
+}
+
+# Statistics: TC after trim, error before trim, I_COMP at 105 C
+set summary [dict create]
+foreach bench [concat [dict keys $groups] record] {
+    set table [dict get $tables $bench]
+    lassign [spread::statistics [column $table 0]] tc_mean tc_sigma tc_least tc_worst
+    lassign [spread::statistics [column $table 3]] error_mean error_sigma
+    lassign [spread::statistics [column $table 2]] icomp_mean icomp_sigma
+    dict set summary $bench [list $tc_mean $tc_sigma $tc_worst $error_sigma $icomp_mean $icomp_sigma]
+    puts [format "mismatch_split: %s  TC mean %.3f sigma %.3f worst %.2f ppm/C  untrimmed sigma %.3f%%  I_COMP mean %.1f sigma %.1f nA" \
+        $bench $tc_mean $tc_sigma $tc_worst $error_sigma $icomp_mean $icomp_sigma]
+}
+foreach index {1 3 5} {
+    set sigmas {}
+    foreach bench [dict keys $groups] {
+        lappend sigmas [lindex [dict get $summary $bench] $index]
+    }
+    dict set rss $index [spread::rss $sigmas]
+}
+set total [expr {[dict get $rss 1] ** 2}]
+puts [format "mismatch_split: root sum of squares  TC sigma %.3f ppm/C  untrimmed sigma %.3f%%  I_COMP sigma %.1f nA" \
+    [dict get $rss 1] [dict get $rss 3] [dict get $rss 5]]
+
+# Section of doc/mismatch.md
+set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+set lines [list \
+    "The same record with mismatch in one group of cells at a time and every other cell nominal shows which block sets the spread. Run it with \`make mismatch_split\` (scripts/mismatch_split.tcl, benches split_* of the record's configuration); it takes about [expr {($samples * ([llength $groups] / 2 + 1) + 3) * 2 / 3 / 60 + 1}] hours on 3 cores." \
+    "" \
+    "Each split bench runs the record's trim and sweep on a copy of the cells in which the other cells are nominal: their MOS, npn and MIM devices take mm_ok=0 on the instance, and their resistors are the nominal library's rppd, because the kit's mismatch resistors keep one sigma of shift with mm_ok=0 (nsmm = gauss(1, 1, 0) = 1). A .param mm_ok=0 in an enclosing subcircuit does not reach the devices, since each device's own default mm_ok=1 wins. Nominal devices draw nothing, so seed k falls on other devices than in the whole record's sample k: compare the statistics, not the samples. The root sum of squares takes the groups as independent, which they are, and treats the TC after trim as linear in the offsets, which it is only roughly (a box TC has a floor)." \
+    "" \
+    "Written by scripts/mismatch_split.tcl from the run of commit $commit on $date, $samples samples a group, the whole record rerun on the same commit. With every cell nominal the run gives the nominal figures: TC after trim [format %.3f [lindex $nominal 0]] ppm/C, I_COMP at 105 C [format %.1f [lindex $nominal 2]] nA, error before trim [format %+.3f [lindex $nominal 3]]%." \
+    "" \
+    "| Mismatch in | TC after trim, mean (ppm/C) | TC sigma (ppm/C) | TC worst (ppm/C) | Share of TC variance (%) | Error before trim, sigma (%) | I_COMP at 105 C, mean (nA) | I_COMP sigma (nA) |" \
+    "|---|---|---|---|---|---|---|---|"]
+foreach {bench cells} $groups {
+    lassign [dict get $summary $bench] tc_mean tc_sigma tc_worst error_sigma icomp_mean icomp_sigma
+    lappend lines [format "| %s | %.2f | %.2f | %.2f | %.0f | %.3f | %.1f | %.1f |" [join $cells ", "] \
+        $tc_mean $tc_sigma $tc_worst [expr {100 * $tc_sigma ** 2 / $total}] $error_sigma $icomp_mean $icomp_sigma]
+}
+lappend lines [format "| Root sum of squares of the groups | | %.2f | | 100 | %.3f | | %.1f |" \
+    [dict get $rss 1] [dict get $rss 3] [dict get $rss 5]]
+lassign [dict get $summary record] tc_mean tc_sigma tc_worst error_sigma icomp_mean icomp_sigma
+lappend lines [format "| Every cell (whole record) | %.2f | %.2f | %.2f | | %.3f | %.1f | %.1f |" \
+    $tc_mean $tc_sigma $tc_worst $error_sigma $icomp_mean $icomp_sigma]
+lappend lines [format "| No cell (nominal) | %.2f | | | | | %.1f | |" [lindex $nominal 0] [lindex $nominal 2]]
+
+# Largest share, and the curvature chain against the amplifier
+set largest ""
+foreach {bench cells} $groups {
+    if {$largest eq "" || [lindex [dict get $summary $bench] 1] > [lindex [dict get $summary $largest] 1]} {
+        set largest $bench
+    }
+}
+lappend lines "" [format "The largest share of the TC variance is that of %s: a TC sigma of %.2f of the groups' %.2f ppm/C." \
+    [join [dict get $groups $largest] ", "] [lindex [dict get $summary $largest] 1] [dict get $rss 1]]
+
+set path [file join $root doc mismatch.md]
+set channel [open $path]
+set text [read $channel]
+close $channel
+set channel [open $path w]
+puts -nonewline $channel [spread::section $text "Split by block" $lines]
+close $channel
+puts "mismatch_split: wrote the section Split by block of doc/mismatch.md"
