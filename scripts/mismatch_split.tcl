@@ -30,8 +30,9 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
     }
 }
 
-# Commit of the run, read before it starts
+# Commit of the run, read before it starts; commits holds those of the runs used
 set commit [string trim [exec git -C $root rev-parse --short HEAD]]
+set commits [dict create]
 if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
     append commit " with uncommitted changes"
 }
@@ -50,20 +51,23 @@ if {[llength $groups] == 0} {
     error "mismatch_split: $config has no split bench"
 }
 
-# One signoff run; a finished run of this commit is kept with -keep
+# One signoff run; with -keep, a finished run is kept if nothing outside doc/ changed since its commit
 proc run {bench count} {
-    global out config cores commit keep names
+    global out config cores commit keep names root commits
     set folder [file join $out $bench]
     set stamp [file join $folder commit.txt]
     if {$keep && [file exists $stamp]} {
         set channel [open $stamp]
-        set stamped [string trim [read $channel]]
+        lassign [string trim [read $channel]] stamped counted
         close $channel
-        if {$stamped eq "$commit $count"} {
-            puts "mismatch_split: $bench kept from an earlier run of commit $commit"
+        if {$counted == $count && ![string match "* *" $commit]
+                && ![catch {exec git -C $root diff --quiet $stamped HEAD -- . :!doc}]} {
+            puts "mismatch_split: $bench kept from its run of commit $stamped"
+            dict set commits $stamped 1
             return $folder
         }
     }
+    dict set commits $commit 1
     file delete -force $folder
     set started [clock seconds]
     puts "mismatch_split: $bench, [expr {$count ? "$count samples" : "nominal"}], $cores at once"
@@ -74,7 +78,7 @@ proc run {bench count} {
     }
     puts "mismatch_split: $bench took [expr {([clock seconds] - $started) / 60}] min"
     set channel [open $stamp w]
-    puts $channel "$commit $count"
+    puts $channel "[expr {[string match "* *" $commit] ? "uncommitted" : $commit}] $count"
     close $channel
     return $folder
 }
@@ -159,13 +163,13 @@ puts [format "mismatch_split: root sum of squares  TC sigma %.3f ppm/C  untrimme
 # Section of doc/mismatch.md
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 set lines [list \
-    "The same record with mismatch in one group of cells at a time and every other cell nominal shows which block sets the spread. Run it with \`make mismatch_split\` (scripts/mismatch_split.tcl, benches split_* of the record's configuration); it takes about [expr {($samples * ([llength $groups] / 2 + 1) + 3) * 2 / 3 / 60 + 1}] hours on 3 cores." \
+    "The same record with mismatch in one group of cells at a time and every other cell nominal shows which block sets the spread. Run it with \`make mismatch_split\` (scripts/mismatch_split.tcl, benches split_* of the record's configuration); at 1 to 2 CPU-minutes a sample, $samples samples a group take about [format %.1f [expr {($samples * ([llength $groups] / 2 + 1) + 3) * 1.5 / 60 / $cores}]] hours on $cores cores." \
     "" \
-    "Each split bench runs the record's trim and sweep on a copy of the cells in which the other cells are nominal: their MOS, npn and MIM devices take mm_ok=0 on the instance, and their resistors are the nominal library's rppd, because the kit's mismatch resistors keep one sigma of shift with mm_ok=0 (nsmm = gauss(1, 1, 0) = 1). A .param mm_ok=0 in an enclosing subcircuit does not reach the devices, since each device's own default mm_ok=1 wins. Nominal devices draw nothing, so seed k falls on other devices than in the whole record's sample k: compare the statistics, not the samples. The root sum of squares takes the groups as independent, which they are, and treats the TC after trim as linear in the offsets, which it is only roughly (a box TC has a floor)." \
+    "Each split bench runs the record's trim and sweep on a copy of the cells in which the other cells are nominal: their MOS, npn and MIM devices take mm_ok=0 on the instance, and their resistors are the nominal library's rppd, because the kit's mismatch resistors keep one sigma of shift with mm_ok=0 (nsmm = gauss(1, 1, 0) = 1). A .param mm_ok=0 in an enclosing subcircuit does not reach the devices, since each device's own default mm_ok=1 wins. Nominal devices draw nothing, so seed k falls on other devices than in the whole record's sample k: compare the statistics, not the samples. The root sum of squares takes the groups as independent, which they are, and the figures as linear in the offsets; where the groups' sum falls short of the whole record's sigma, the blocks' offsets act together, not each alone." \
     "" \
-    "Written by scripts/mismatch_split.tcl from the run of commit $commit on $date, $samples samples a group, the whole record rerun on the same commit. With every cell nominal the run gives the nominal figures: TC after trim [format %.3f [lindex $nominal 0]] ppm/C, I_COMP at 105 C [format %.1f [lindex $nominal 2]] nA, error before trim [format %+.3f [lindex $nominal 3]]%." \
+    "Written by scripts/mismatch_split.tcl on $date from the runs of [expr {[dict size $commits] > 1 ? "commits [join [dict keys $commits] {, }] (nothing outside doc/ changed between them)" : "commit [dict keys $commits]"}], $samples samples a group, the whole record rerun with them. With every cell nominal the run gives the nominal figures: TC after trim [format %.3f [lindex $nominal 0]] ppm/C, I_COMP at 105 C [format %.1f [lindex $nominal 2]] nA, error before trim [format %+.3f [lindex $nominal 3]]%." \
     "" \
-    "| Mismatch in | TC after trim, mean (ppm/C) | TC sigma (ppm/C) | TC worst (ppm/C) | Share of TC variance (%) | Error before trim, sigma (%) | I_COMP at 105 C, mean (nA) | I_COMP sigma (nA) |" \
+    "| Mismatch in | TC after trim, mean (ppm/C) | TC sigma (ppm/C) | TC worst (ppm/C) | Share of the groups' TC variance (%) | Error before trim, sigma (%) | I_COMP at 105 C, mean (nA) | I_COMP sigma (nA) |" \
     "|---|---|---|---|---|---|---|---|"]
 foreach {bench cells} $groups {
     lassign [dict get $summary $bench] tc_mean tc_sigma tc_worst error_sigma icomp_mean icomp_sigma
@@ -186,8 +190,11 @@ foreach {bench cells} $groups {
         set largest $bench
     }
 }
-lappend lines "" [format "The largest share of the TC variance is that of %s: a TC sigma of %.2f of the groups' %.2f ppm/C." \
-    [join [dict get $groups $largest] ", "] [lindex [dict get $summary $largest] 1] [dict get $rss 1]]
+lappend lines "" [format "The largest share of the groups' TC variance is that of %s: a TC sigma of %.2f of the groups' %.2f ppm/C. The groups' root sum of squares is %.0f%% of the whole record's TC sigma (%.2f ppm/C), %.0f%% of its sigma of the error before trim and %.0f%% of its I_COMP sigma." \
+    [join [dict get $groups $largest] ", "] [lindex [dict get $summary $largest] 1] [dict get $rss 1] \
+    [expr {100 * [dict get $rss 1] / [lindex [dict get $summary record] 1]}] [lindex [dict get $summary record] 1] \
+    [expr {100 * [dict get $rss 3] / [lindex [dict get $summary record] 3]}] \
+    [expr {100 * [dict get $rss 5] / [lindex [dict get $summary record] 5]}]]
 
 set path [file join $root doc mismatch.md]
 set channel [open $path]
