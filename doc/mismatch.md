@@ -43,3 +43,24 @@ Written by scripts/mismatch.tcl from the run of commit 40a596d on 2026-12-24.
 | Largest departure (mV) | 1.252 | 0.4321 | 0.5132 | 2.084 |
 | I_COMP at 105 C (nA) | 100.7 | 24.4 | 29.23 | 138.3 |
 | Error before trim (%) | 0.001128 | 1.344 | -3.226 | 3.253 |
+
+## Split by block
+
+The same record with mismatch in one group of cells at a time and every other cell nominal shows which block sets the spread. Run it with `make mismatch_split` (scripts/mismatch_split.tcl, benches split_* of the record's configuration); it takes about 1 hours on 3 cores.
+
+Each split bench runs the record's trim and sweep on a copy of the cells in which the other cells are nominal: their MOS, npn and MIM devices take mm_ok=0 on the instance, and their resistors are the nominal library's rppd, because the kit's mismatch resistors keep one sigma of shift with mm_ok=0 (nsmm = gauss(1, 1, 0) = 1). A .param mm_ok=0 in an enclosing subcircuit does not reach the devices, since each device's own default mm_ok=1 wins. Nominal devices draw nothing, so seed k falls on other devices than in the whole record's sample k: compare the statistics, not the samples. The root sum of squares takes the groups as independent, which they are, and treats the TC after trim as linear in the offsets, which it is only roughly (a box TC has a floor).
+
+Written by scripts/mismatch_split.tcl from the run of commit e4a47c5 on 2026-12-25, 3 samples a group, the whole record rerun on the same commit. With every cell nominal the run gives the nominal figures: TC after trim 6.495 ppm/C, I_COMP at 105 C 102.8 nA, error before trim +0.078%.
+
+| Mismatch in | TC after trim, mean (ppm/C) | TC sigma (ppm/C) | TC worst (ppm/C) | Share of TC variance (%) | Error before trim, sigma (%) | I_COMP at 105 C, mean (nA) | I_COMP sigma (nA) |
+|---|---|---|---|---|---|---|---|
+| error_amp | 5.50 | 0.15 | 5.65 | 5 | 0.049 | 102.2 | 0.1 |
+| npn_array | 6.43 | 0.39 | 6.80 | 36 | 0.985 | 102.7 | 0.4 |
+| core_res, trim_ladder | 6.28 | 0.13 | 6.37 | 4 | 0.205 | 102.8 | 0.3 |
+| ptat_gen, iref_gen, comp_sub, comp_square | 6.33 | 0.49 | 6.71 | 55 | 0.000 | 106.0 | 6.3 |
+| level_shifter, startup, test_mux | 6.50 | 0.00 | 6.50 | 0 | 0.000 | 102.8 | 0.0 |
+| Root sum of squares of the groups | | 0.65 | | 100 | 1.008 | | 6.3 |
+| Every cell (whole record) | 8.18 | 2.10 | 9.86 | | 1.590 | 97.9 | 8.0 |
+| No cell (nominal) | 6.50 | | | | | 102.8 | |
+
+The largest share of the TC variance is that of ptat_gen, iref_gen, comp_sub, comp_square: a TC sigma of 0.49 of the groups' 0.65 ppm/C.
