@@ -52,9 +52,10 @@ if {[llength $groups] == 0} {
 }
 
 # One signoff run; with -keep, a finished run is kept if nothing outside doc/ changed since its commit
-proc run {bench count} {
+# folder names the run's folder under build/mismatch_split, the bench's name unless given
+proc run {bench count {folder ""}} {
     global out config cores commit keep names root commits
-    set folder [file join $out $bench]
+    set folder [file join $out [expr {$folder eq "" ? $bench : $folder}]]
     set stamp [file join $folder commit.txt]
     if {$keep && [file exists $stamp]} {
         set channel [open $stamp]
@@ -107,7 +108,7 @@ proc column {table index} {
 
 # Check: all cells nominal gives the nominal figures
 puts "mismatch_split: check that a run with every cell nominal gives the nominal figures"
-set nominal [spread::sample [file join [run record 0] spec record tt] $names]
+set nominal [spread::sample [file join [run record 0 nominal] spec record tt] $names]
 set none [figures split_none [run split_none 2] 2]
 foreach row $none {
     foreach name $names value $row reference $nominal {
