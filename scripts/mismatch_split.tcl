@@ -51,7 +51,7 @@ if {[llength $groups] == 0} {
     error "mismatch_split: $config has no split bench"
 }
 
-# One signoff run; with -keep, a finished run is kept if nothing outside doc/ changed since its commit
+# One signoff run; with -keep, a finished run is kept while nothing it simulates changed since its commit
 # folder names the run's folder under build/mismatch_split, the bench's name unless given
 proc run {bench count {folder ""}} {
     global out config cores commit keep names root commits
@@ -62,7 +62,8 @@ proc run {bench count {folder ""}} {
         lassign [string trim [read $channel]] stamped counted
         close $channel
         if {$counted == $count && ![string match "* *" $commit]
-                && ![catch {exec git -C $root diff --quiet $stamped HEAD -- . :!doc}]} {
+                && ![catch {exec git -C $root diff --quiet $stamped HEAD -- benches layout spice xschem Makefile scripts \
+                    :!scripts/mismatch_split.tcl}]} {
             puts "mismatch_split: $bench kept from its run of commit $stamped"
             dict set commits $stamped 1
             return $folder
@@ -168,7 +169,7 @@ set lines [list \
     "" \
     "Each split bench runs the record's trim and sweep on a copy of the cells in which the other cells are nominal: their MOS, npn and MIM devices take mm_ok=0 on the instance, and their resistors are the nominal library's rppd, because the kit's mismatch resistors keep one sigma of shift with mm_ok=0 (nsmm = gauss(1, 1, 0) = 1). A .param mm_ok=0 in an enclosing subcircuit does not reach the devices, since each device's own default mm_ok=1 wins. Nominal devices draw nothing, so seed k falls on other devices than in the whole record's sample k: compare the statistics, not the samples. The root sum of squares takes the groups as independent, which they are, and the figures as linear in the offsets; where the groups' sum falls short of the whole record's sigma, the blocks' offsets act together, not each alone." \
     "" \
-    "Written by scripts/mismatch_split.tcl on $date from the runs of [expr {[dict size $commits] > 1 ? "commits [join [dict keys $commits] {, }] (nothing outside doc/ changed between them)" : "commit [dict keys $commits]"}], $samples samples a group, the whole record rerun with them. With every cell nominal the run gives the nominal figures: TC after trim [format %.3f [lindex $nominal 0]] ppm/C, I_COMP at 105 C [format %.1f [lindex $nominal 2]] nA, error before trim [format %+.3f [lindex $nominal 3]]%." \
+    "Written by scripts/mismatch_split.tcl on $date from the runs of [expr {[dict size $commits] > 1 ? "commits [join [dict keys $commits] {, }] (the same circuit and benches)" : "commit [dict keys $commits]"}], $samples samples a group, the whole record rerun with them. With every cell nominal the run gives the nominal figures: TC after trim [format %.3f [lindex $nominal 0]] ppm/C, I_COMP at 105 C [format %.1f [lindex $nominal 2]] nA, error before trim [format %+.3f [lindex $nominal 3]]%." \
     "" \
     "| Mismatch in | TC after trim, mean (ppm/C) | TC sigma (ppm/C) | TC worst (ppm/C) | Share of the groups' TC variance (%) | Error before trim, sigma (%) | I_COMP at 105 C, mean (nA) | I_COMP sigma (nA) |" \
     "|---|---|---|---|---|---|---|---|"]

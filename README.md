@@ -120,6 +120,7 @@ You need ngspice, xschem, Magic, KLayout with its Python module, netgen, Icarus 
 | `make guess` | types out the operating-point guess of the benches (`benches/guess_full.spice`, `benches/guess_split.spice`) |
 | `make schematics` | types out the generated schematics again |
 | `make mismatch` | the 30-sample record of TC after trim, written to `doc/mismatch.md` (outside CI) |
+| `make mismatch_split` | the same record with mismatch in one group of cells at a time, written to its section of `doc/mismatch.md` (about 2 hours on 3 cores, outside CI; `MISMATCH_SPLIT_OPTIONS="-samples 3 -j 3 -keep"`) |
 | `make crossings`, `make breakpoint_skew` | the corner crossings (`doc/crossings.md`) and the early-breakpoint trim of the design review (outside CI) |
 | `make npn`, `make selft` | block runs recorded in the design review |
 | `make model_parameters` | types out the model's typical parameters, `model/arkgap_params.svh`, from the model bench at tt |
@@ -152,4 +153,4 @@ The whole of CI took 27.6 minutes, against 27.2 minutes for the CI run of commit
 - `doc/design_review.rst`: the findings of the design reviews, with the run that covers each.
 - `doc/failures.md`: design failures met on the way, with cause and fix.
 - `doc/crossings.md`: each block's shortest bench at the corner crossings.
-- `doc/mismatch.md`: TC after trim over 30 mismatch samples.
+- `doc/mismatch.md`: TC after trim over 30 mismatch samples, and its spread split by block.
