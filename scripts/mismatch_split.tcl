@@ -7,7 +7,7 @@ set out [file join $root build mismatch_split]
 set config [file join $root benches mismatch.toml]
 set names {tc_ppm departure_mv icomp_105_na error_untrimmed_pct code}
 
-# Options: -samples N, -j N (ngspice processes at once), -keep (reuse finished runs of this commit)
+# Options: -samples N, -j N (ngspice processes at once), -keep (reuse finished runs), -out FOLDER (build/mismatch_split)
 set samples 30
 set cores 3
 set keep 0
@@ -23,6 +23,9 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
         }
         -keep {
             set keep 1
+        }
+        -out {
+            set out [file normalize [lindex $argv [incr index]]]
         }
         default {
             error "mismatch_split: unknown option '$option'"
@@ -51,8 +54,35 @@ if {[llength $groups] == 0} {
     error "mismatch_split: $config has no split bench"
 }
 
+# Figures of one sample, or nothing while it runs
+proc finished {bench folder sample} {
+    global names
+    set where [expr {$sample ? "tt_sample_$sample" : "tt"}]
+    if {[catch {spread::sample [file join $folder spec $bench $where] $names} row]} {
+        return {}
+    }
+    return $row
+}
+
+# Progress line of one sample
+proc report {bench sample count row} {
+    puts [format "mismatch_split: %s sample %d of %d  TC %.2f ppm/C  departure %.3f mV  I_COMP %.1f nA  untrimmed %+.3f%%  code %d" \
+        $bench $sample $count {*}$row]
+}
+
+# Output of signoff while it runs
+proc relay {pipe} {
+    if {[gets $pipe line] >= 0} {
+        puts $line
+    } elseif {[eof $pipe]} {
+        fconfigure $pipe -blocking 1
+        set ::failed [catch {close $pipe} ::message]
+        set ::wake done
+    }
+}
+
 # One signoff run; with -keep, a finished run is kept while nothing it simulates changed since its commit
-# folder names the run's folder under build/mismatch_split, the bench's name unless given
+# folder names the run's folder under the output folder, the bench's name unless given
 proc run {bench count {folder ""}} {
     global out config cores commit keep names root commits
     set folder [file join $out [expr {$folder eq "" ? $bench : $folder}]]
@@ -61,7 +91,13 @@ proc run {bench count {folder ""}} {
         set channel [open $stamp]
         lassign [string trim [read $channel]] stamped counted
         close $channel
-        if {$counted == $count && ![string match "* *" $commit]
+        set complete 1
+        for {set sample [expr {$count ? 1 : 0}]} {$sample <= $count} {incr sample} {
+            if {[finished $bench $folder $sample] eq ""} {
+                set complete 0
+            }
+        }
+        if {$complete && $counted == $count && ![string match "* *" $commit]
                 && ![catch {exec git -C $root diff --quiet $stamped HEAD -- benches layout spice xschem Makefile scripts \
                     :!scripts/mismatch_split.tcl}]} {
             puts "mismatch_split: $bench kept from its run of commit $stamped"
@@ -73,10 +109,29 @@ proc run {bench count {folder ""}} {
     file delete -force $folder
     set started [clock seconds]
     puts "mismatch_split: $bench, [expr {$count ? "$count samples" : "nominal"}], $cores at once"
-    set status [catch {exec signoff sim $config $bench --corner tt --samples $count -j $cores --out $folder \
-        >@ stdout 2>@ stderr} message]
-    if {$status} {
-        puts "mismatch_split: signoff sim of $bench ended with an error: $message"
+
+    # Each sample reported as it ends
+    set pipe [open "|signoff sim $config $bench --corner tt --samples $count -j $cores --out $folder 2>@1" r]
+    fconfigure $pipe -blocking 0 -buffering line
+    fileevent $pipe readable [list relay $pipe]
+    set reported {}
+    set ::wake ""
+    while {$::wake ne "done"} {
+        set timer [after 15000 {set ::wake tick}]
+        vwait ::wake
+        after cancel $timer
+        for {set sample 1} {$sample <= $count} {incr sample} {
+            if {$sample ni $reported} {
+                set row [finished $bench $folder $sample]
+                if {$row ne ""} {
+                    report $bench $sample $count $row
+                    lappend reported $sample
+                }
+            }
+        }
+    }
+    if {$::failed} {
+        puts "mismatch_split: signoff sim of $bench ended with an error: $::message"
     }
     puts "mismatch_split: $bench took [expr {([clock seconds] - $started) / 60}] min"
     set channel [open $stamp w]
@@ -90,10 +145,7 @@ proc figures {bench folder count} {
     global names
     set table {}
     for {set sample 1} {$sample <= $count} {incr sample} {
-        set row [spread::sample [file join $folder spec $bench tt_sample_$sample] $names]
-        lappend table $row
-        puts [format "mismatch_split: %s sample %2d  TC %.2f ppm/C  departure %.3f mV  I_COMP %.1f nA  untrimmed %+.3f%%  code %d" \
-            $bench $sample {*}$row]
+        lappend table [spread::sample [file join $folder spec $bench tt_sample_$sample] $names]
     }
     return $table
 }
