@@ -34,9 +34,11 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
 }
 
 # Commit of the run, read before it starts; commits holds those of the runs used
+# Changes to what the runs simulate mark it; those to the documents do not.
+set simulated {benches layout spice xschem Makefile scripts :!scripts/mismatch_split.tcl}
 set commit [string trim [exec git -C $root rev-parse --short HEAD]]
 set commits [dict create]
-if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
+if {[exec git -C $root status --porcelain --untracked-files=no -- {*}$simulated] ne ""} {
     append commit " with uncommitted changes"
 }
 
@@ -84,7 +86,7 @@ proc relay {pipe} {
 # One signoff run; with -keep, a finished run is kept while nothing it simulates changed since its commit
 # folder names the run's folder under the output folder, the bench's name unless given
 proc run {bench count {folder ""}} {
-    global out config cores commit keep names root commits
+    global out config cores commit keep names root commits simulated
     set folder [file join $out [expr {$folder eq "" ? $bench : $folder}]]
     set stamp [file join $folder commit.txt]
     if {$keep && [file exists $stamp]} {
@@ -98,8 +100,7 @@ proc run {bench count {folder ""}} {
             }
         }
         if {$complete && $counted == $count && ![string match "* *" $commit]
-                && ![catch {exec git -C $root diff --quiet $stamped HEAD -- benches layout spice xschem Makefile scripts \
-                    :!scripts/mismatch_split.tcl}]} {
+                && ![catch {exec git -C $root diff --quiet $stamped HEAD -- {*}$simulated}]} {
             puts "mismatch_split: $bench kept from its run of commit $stamped"
             dict set commits $stamped 1
             return $folder
