@@ -83,7 +83,7 @@ proc relay {pipe} {
     }
 }
 
-# One signoff run; with -keep, a finished run is kept while nothing it simulates changed since its commit
+# One signoff run; with -keep, a run that signoff finished is kept while nothing it simulates changed since its commit
 # folder names the run's folder under the output folder, the bench's name unless given
 proc run {bench count {folder ""}} {
     global out config cores commit keep names root commits simulated
@@ -93,13 +93,7 @@ proc run {bench count {folder ""}} {
         set channel [open $stamp]
         lassign [string trim [read $channel]] stamped counted
         close $channel
-        set complete 1
-        for {set sample [expr {$count ? 1 : 0}]} {$sample <= $count} {incr sample} {
-            if {[finished $bench $folder $sample] eq ""} {
-                set complete 0
-            }
-        }
-        if {$complete && $counted == $count && ![string match "* *" $commit]
+        if {$counted == $count && ![string match "* *" $commit]
                 && ![catch {exec git -C $root diff --quiet $stamped HEAD -- {*}$simulated}]} {
             puts "mismatch_split: $bench kept from its run of commit $stamped"
             dict set commits $stamped 1
@@ -141,20 +135,28 @@ proc run {bench count {folder ""}} {
     return $folder
 }
 
-# Figures of every sample of a run
+# Figures of every sample of a run; a sample that printed none (a failed simulation) is an empty row
 proc figures {bench folder count} {
-    global names
+    global failures
     set table {}
     for {set sample 1} {$sample <= $count} {incr sample} {
-        lappend table [spread::sample [file join $folder spec $bench tt_sample_$sample] $names]
+        set row [finished $bench $folder $sample]
+        if {$row eq ""} {
+            puts "mismatch_split: $bench sample $sample printed no figures; see [file join $folder spec $bench tt_sample_$sample]"
+            dict lappend failures $bench $sample
+        }
+        lappend table $row
+    }
+    if {[llength [lsearch -all -inline -not -exact $table {}]] < 2} {
+        error "mismatch_split: $bench has fewer than 2 samples with figures"
     }
     return $table
 }
 
-# One column of a table
+# One column of a table, failed samples left out
 proc column {table index} {
     set values {}
-    foreach row $table {
+    foreach row [lsearch -all -inline -not -exact $table {}] {
         lappend values [lindex $row $index]
     }
     return $values
@@ -163,7 +165,11 @@ proc column {table index} {
 # Check: all cells nominal gives the nominal figures
 puts "mismatch_split: check that a run with every cell nominal gives the nominal figures"
 set nominal [spread::sample [file join [run record 0 nominal] spec record tt] $names]
+set failures [dict create]
 set none [figures split_none [run split_none 2] 2]
+if {[dict size $failures] > 0} {
+    error "mismatch_split: the run with every cell nominal failed"
+}
 foreach row $none {
     foreach name $names value $row reference $nominal {
         if {abs($value - $reference) > 1e-3 * max(abs($reference), 1e-3)} {
@@ -184,6 +190,9 @@ dict set tables record [figures record [run record $samples] $samples]
 # Check: every group's sample differs from the whole record's and from nominal
 foreach {bench cells} $groups {
     foreach row [dict get $tables $bench] whole [dict get $tables record] {
+        if {$row eq "" || $whole eq ""} {
+            continue
+        }
         if {[lindex $row 0] == [lindex $whole 0] && [lindex $row 3] == [lindex $whole 3]} {
             error "mismatch_split: a sample of $bench equals the whole record's"
         }
@@ -224,19 +233,25 @@ set lines [list \
     "" \
     "Written by scripts/mismatch_split.tcl on $date from the runs of [expr {[dict size $commits] > 1 ? "commits [join [dict keys $commits] {, }] (the same circuit and benches)" : "commit [dict keys $commits]"}], $samples samples a group, the whole record rerun with them. With every cell nominal the run gives the nominal figures: TC after trim [format %.3f [lindex $nominal 0]] ppm/C, I_COMP at 105 C [format %.1f [lindex $nominal 2]] nA, error before trim [format %+.3f [lindex $nominal 3]]%." \
     "" \
-    "| Mismatch in | TC after trim, mean (ppm/C) | TC sigma (ppm/C) | TC worst (ppm/C) | Share of the groups' TC variance (%) | Error before trim, sigma (%) | I_COMP at 105 C, mean (nA) | I_COMP sigma (nA) |" \
-    "|---|---|---|---|---|---|---|---|"]
+    "| Mismatch in | Samples | TC after trim, mean (ppm/C) | TC sigma (ppm/C) | TC worst (ppm/C) | Share of the groups' TC variance (%) | Error before trim, sigma (%) | I_COMP at 105 C, mean (nA) | I_COMP sigma (nA) |" \
+    "|---|---|---|---|---|---|---|---|---|"]
+# Samples with figures, of those run
+proc counted {bench} {
+    global tables
+    set table [dict get $tables $bench]
+    return "[llength [lsearch -all -inline -not -exact $table {}]] of [llength $table]"
+}
 foreach {bench cells} $groups {
     lassign [dict get $summary $bench] tc_mean tc_sigma tc_worst error_sigma icomp_mean icomp_sigma
-    lappend lines [format "| %s | %.2f | %.2f | %.2f | %.0f | %.3f | %.1f | %.1f |" [join $cells ", "] \
+    lappend lines [format "| %s | %s | %.2f | %.2f | %.2f | %.0f | %.3f | %.1f | %.1f |" [join $cells ", "] [counted $bench] \
         $tc_mean $tc_sigma $tc_worst [expr {100 * $tc_sigma ** 2 / $total}] $error_sigma $icomp_mean $icomp_sigma]
 }
-lappend lines [format "| Root sum of squares of the groups | | %.2f | | 100 | %.3f | | %.1f |" \
+lappend lines [format "| Root sum of squares of the groups | | | %.2f | | 100 | %.3f | | %.1f |" \
     [dict get $rss 1] [dict get $rss 3] [dict get $rss 5]]
 lassign [dict get $summary record] tc_mean tc_sigma tc_worst error_sigma icomp_mean icomp_sigma
-lappend lines [format "| Every cell (whole record) | %.2f | %.2f | %.2f | | %.3f | %.1f | %.1f |" \
-    $tc_mean $tc_sigma $tc_worst $error_sigma $icomp_mean $icomp_sigma]
-lappend lines [format "| No cell (nominal) | %.2f | | | | | %.1f | |" [lindex $nominal 0] [lindex $nominal 2]]
+lappend lines [format "| Every cell (whole record) | %s | %.2f | %.2f | %.2f | | %.3f | %.1f | %.1f |" \
+    [counted record] $tc_mean $tc_sigma $tc_worst $error_sigma $icomp_mean $icomp_sigma]
+lappend lines [format "| No cell (nominal) | 1 | %.2f | | | | | %.1f | |" [lindex $nominal 0] [lindex $nominal 2]]
 
 # Largest share, and the curvature chain against the amplifier
 set largest ""
@@ -250,6 +265,13 @@ lappend lines "" [format "The largest share of the groups' TC variance is that o
     [expr {100 * [dict get $rss 1] / [lindex [dict get $summary record] 1]}] [lindex [dict get $summary record] 1] \
     [expr {100 * [dict get $rss 3] / [lindex [dict get $summary record] 3]}] \
     [expr {100 * [dict get $rss 5] / [lindex [dict get $summary record] 5]}]]
+if {[dict size $failures] > 0} {
+    set words {}
+    dict for {bench list} $failures {
+        lappend words "$bench [join $list {, }]"
+    }
+    lappend lines "" "Samples left out because their simulation failed (see the run's log of each): [join $words {; }]."
+}
 
 set path [file join $root doc mismatch.md]
 set channel [open $path]
