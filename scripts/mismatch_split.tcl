@@ -7,10 +7,12 @@ set out [file join $root build mismatch_split]
 set config [file join $root benches mismatch.toml]
 set names {tc_ppm departure_mv icomp_105_na error_untrimmed_pct code}
 
-# Options: -samples N, -j N (ngspice processes at once), -keep (reuse finished runs), -out FOLDER (build/mismatch_split)
+# Options: -samples N, -j N (ngspice processes at once), -keep (reuse finished runs), -out FOLDER (build/mismatch_split),
+# -first BENCH,BENCH (run those benches before the other groups)
 set samples 30
 set cores 3
 set keep 0
+set first {}
 for {set index 0} {$index < [llength $argv]} {incr index} {
     set option [lindex $argv $index]
     switch -- $option {
@@ -26,6 +28,9 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
         }
         -out {
             set out [file normalize [lindex $argv [incr index]]]
+        }
+        -first {
+            set first [split [lindex $argv [incr index]] ,]
         }
         default {
             error "mismatch_split: unknown option '$option'"
@@ -54,6 +59,11 @@ foreach {match bench cells} [regexp -all -inline {name = "(split_\w+)"\s*\ncomma
 }
 if {[llength $groups] == 0} {
     error "mismatch_split: $config has no split bench"
+}
+foreach bench $first {
+    if {![dict exists $groups $bench]} {
+        error "mismatch_split: -first names $bench, which is not a split bench"
+    }
 }
 
 # Figures of one sample, or nothing while it runs
@@ -182,9 +192,10 @@ puts [format "mismatch_split: nominal TC %.3f ppm/C, I_COMP %.2f nA, untrimmed %
 
 # Groups, then the whole record
 set tables [dict create]
-foreach {bench cells} $groups {
+foreach bench [concat $first [lsearch -all -inline -not -regexp [dict keys $groups] "^([join [concat $first x] |])\$"]] {
     dict set tables $bench [figures $bench [run $bench $samples] $samples]
 }
+set tables [dict merge [dict map {bench cells} $groups {dict get $tables $bench}] $tables]
 dict set tables record [figures record [run record $samples] $samples]
 
 # Check: every group's sample differs from the whole record's and from nominal
