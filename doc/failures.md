@@ -140,3 +140,7 @@ The model bench's first run at typical gave a ΔVBE fit residual of 201 uV where
 
 The model's first cut tracked the circuit within 0.075 mV at tt and 0.034 mV at slow_cold, but 0.34 to 0.41 mV at fast_hot, growing with temperature below the breakpoint too. Node records of the whole circuit at ff, 105 C, 3.6 V showed the B string carrying 0.039% less current than R1 (0.01% at 27 C): the ladder's PMOS switches have their wells on vdda, and their junctions leak about 3.3 nA into the string at 105 C, which flows in the diodes but not in R2b. Holding the blocks at the core's own node voltages (from the operating-point guess) in place of fixed ones did not change it. The ladder run now measures the leakage into the string and the dummy pair (the current leaving nb and qa less the forced 5 uA), and the model subtracts it from the resistor currents: 0.061 mV at fast_hot. The first I_COMP fit, a square and a cube from the breakpoint of sqrt(I_COMP), missed the squarer's sharp turn-on by 10 nA at 80 C (0.15 mV). The fit now searches the turn-on temperature in 0.1 K steps for a cubic that starts there.
 In the CI run of commit ad4dd89 the model then missed by 0.27 mV above 85 C at slow_cold: the curvature chain held vref at the guess of the reset code, 7 mV above the trimmed output there, so I_REF was 0.6% high and I_COMP turned on about 2 K late. The chain now runs with vref at 1.2 V and at 2% above, and the model moves I_COMP's turn-on with vref (about 250 K/V, 3 K for 1%): 0.029, 0.028 and 0.042 mV at tt, slow_cold and fast_hot in single-bench runs.
+
+## Temperature sweeps of mismatch samples without an operating point
+
+In the split mismatch record (commit 44141b8, mismatch in error_amp alone, tt), 2 of 30 samples lost their trimmed temperature sweep. In sample 26 the DC sweep up from 27 C found no operating point at 78 C: gmin and source stepping failed, and the transient operating point stopped with 'timestep too small' at the core's npn. In sample 22 a point fell through gmin and source stepping, after a 'singular matrix' at an inner net of core_res, into a transient operating point that had not ended after 19 minutes and was stopped by hand. 78 C lies near the squarer's breakpoint (see Operating points that needed gmin stepping, the squarer's dlim node). The whole record of commit 40a596d lost none of its 30 samples. The cause is not found yet. The split record leaves such samples out and lists them; the benches' limit of 120 minutes lets one stalled sample hold a run for two hours, so a split bench is best watched, or given a shorter limit on a later commit.
