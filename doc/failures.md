@@ -143,4 +143,14 @@ In the CI run of commit ad4dd89 the model then missed by 0.27 mV above 85 C at s
 
 ## Temperature sweeps of mismatch samples without an operating point
 
-In the split mismatch record (commit 44141b8, mismatch in error_amp alone, tt), 2 of 30 samples lost their trimmed temperature sweep. In sample 26 the DC sweep up from 27 C found no operating point at 78 C: gmin and source stepping failed, and the transient operating point stopped with 'timestep too small' at the core's npn. In sample 22 a point fell through gmin and source stepping, after a 'singular matrix' at an inner net of core_res, into a transient operating point that had not ended after 19 minutes and was stopped by hand. 78 C lies near the squarer's breakpoint (see Operating points that needed gmin stepping, the squarer's dlim node). The whole record of commit 40a596d lost none of its 30 samples. The cause is not found yet. The split record leaves such samples out and lists them; the benches' limit of 120 minutes lets one stalled sample hold a run for two hours, so a split bench is best watched, or given a shorter limit on a later commit.
+In the split mismatch record (tt, the circuit of commit c1e552a), some samples lost their trimmed temperature sweep: 2 of 30 with mismatch in error_amp alone (commit 44141b8) and 3 of 30 with mismatch in npn_array alone (commit 417744c).
+
+| Run | Sample | Code | What ngspice met |
+|---|---|---|---|
+| error_amp | 26 | 64 | no operating point at 78 C going up: gmin and source stepping failed, the transient operating point stopped with 'timestep too small' at the core's npn |
+| error_amp | 22 | 60 | 'singular matrix' at an inner net of core_res, gmin and source stepping failed, the transient operating point had not ended after 19 minutes and was stopped |
+| npn_array | 8 | 64 | as sample 26, at 79.5 C |
+| npn_array | 10 | 72 | 'singular matrix' at inner nets of core_res, then as sample 26 |
+| npn_array | 28 | 47 | as sample 22, stopped after 12 minutes |
+
+78 to 80 C is where the squarer's output turns on (see Operating points that needed gmin stepping, the squarer's dlim node). In these runs core_res is nominal, through the nominal library's rppd; the nominal run and the 3-sample whole record of the same circuit needed no stepping at core_res, and the whole record of commit 40a596d lost none of its 30 samples. The cause is not found yet. The split record leaves such samples out and lists them. The benches' limit of 120 minutes lets one stalled sample hold a run for two hours, so a split run is best watched, or its benches given a shorter limit.
