@@ -153,4 +153,4 @@ In the split mismatch record (tt, the circuit of commit c1e552a), some samples l
 | npn_array | 10 | 72 | 'singular matrix' at inner nets of core_res, then as sample 26 |
 | npn_array | 28 | 47 | as sample 22, stopped after 12 minutes |
 
-78 to 80 C is where the squarer's output turns on (see Operating points that needed gmin stepping, the squarer's dlim node). In these runs core_res is nominal, through the nominal library's rppd; the nominal run and the 3-sample whole record of the same circuit needed no stepping at core_res, and the whole record of commit 40a596d lost none of its 30 samples. The cause is not found yet. The split record leaves such samples out and lists them. The benches' limit of 120 minutes lets one stalled sample hold a run for two hours, so a split run is best watched, or its benches given a shorter limit.
+78 to 80 C is where the squarer's output turns on (see Operating points that needed gmin stepping, the squarer's dlim node). In these runs core_res is nominal, through the nominal library's rppd; the nominal run and the 3-sample whole record of the same circuit reported no singular matrix at core_res, and the whole record of commit 40a596d lost none of its 30 samples. The cause is not found yet. The split record leaves such samples out and lists them. The benches' limit of 120 minutes lets one stalled sample hold a run for two hours, so a split run is best watched, or its benches given a shorter limit.
