@@ -163,3 +163,17 @@ The inner nodes of the four series pull-ups carry the long channels' charge. Wit
 ## Ladder leakage into the B string
 
 The ladder's PMOS switches barely conducted at the string's 0.55 to 0.8 V, but their p+ junctions in a well at VDDA leaked 3.2 nA into the B string at ff, 105 C (block run at code 64), about 0.17 mV at vref, an error that is not proportional to absolute temperature and so survives the trim. The switches are now NMOS alone with their gates at VDDA: the string's leakage at ff, 105 C is 0.05 nA out of B and 0.01 nA out of A, and supply rejection at slow_cold rose from 58.2 to 66.4 dB, since the PMOS gates coupled VDDA into B as well (psrr at slow_cold on commit bdc01ae).
+
+## Temperature sweeps of mismatch samples without an operating point
+
+In the split mismatch record (tt, the circuit of commit c1e552a), some samples lost their trimmed temperature sweep: 2 of 30 with mismatch in error_amp alone (commit 44141b8) and 3 of 30 with mismatch in npn_array alone (commit 417744c).
+
+| Run | Sample | Code | What ngspice met |
+|---|---|---|---|
+| error_amp | 26 | 64 | no operating point at 78 C going up: gmin and source stepping failed, the transient operating point stopped with 'timestep too small' at the core's npn |
+| error_amp | 22 | 60 | 'singular matrix' at an inner net of core_res, gmin and source stepping failed, the transient operating point had not ended after 19 minutes and was stopped |
+| npn_array | 8 | 64 | as sample 26, at 79.5 C |
+| npn_array | 10 | 72 | 'singular matrix' at inner nets of core_res, then as sample 26 |
+| npn_array | 28 | 47 | as sample 22, stopped after 12 minutes |
+
+78 to 80 C is where the squarer's output turns on (see Operating points that needed gmin stepping, the squarer's dlim node). In these runs core_res is nominal, through the nominal library's rppd; the nominal run and the 3-sample whole record of the same circuit reported no singular matrix at core_res, and the whole record of commit 40a596d lost none of its 30 samples. The cause is not found yet. The split record leaves such samples out and lists them. The benches' limit of 120 minutes lets one stalled sample hold a run for two hours, so a split run is best watched, or its benches given a shorter limit.
