@@ -177,3 +177,27 @@ In the split mismatch record (tt, the circuit of commit c1e552a), some samples l
 | npn_array | 28 | 47 | as sample 22, stopped after 12 minutes |
 
 78 to 80 C is where the squarer's output turns on (see Operating points that needed gmin stepping, the squarer's dlim node). In these runs core_res is nominal, through the nominal library's rppd; the nominal run and the 3-sample whole record of the same circuit reported no singular matrix at core_res, and the whole record of commit 40a596d lost none of its 30 samples. The cause is not found yet. The split record leaves such samples out and lists them. The benches' limit of 120 minutes lets one stalled sample hold a run for two hours, so a split run is best watched, or its benches given a shorter limit.
+
+## Squarer output sink in triode
+
+MNO2's gate sat on the iref_sq diode (0.72 V), which held dlim at 0.13 V, under MNO1's 0.29 V saturation voltage at fast_hot: the stated mirror gain of 1.4 was about 1.0, and I_COMP at the hot end was set by a triode device. MNO2 now takes its gate from a diode of its own (MNQ4, 1/120 um at Ib0, 1.13 to 1.21 V), dlim sits at 0.43 V and MNO1 is 157 to 195 mV above saturation at 105 C. The mirror gain is 1.22, which puts the lift at 105 C at 1.69, 2.07 and 2.30 mV at slow_cold, tt and fast_hot. The output's bound moved from 0.8 I_REF to about 24 Ib0 (2.7 uA at tt, 105 C, about 54 mV through Rt), still proportional to I_REF. Over 20 mismatch samples at tt the lift spreads with a sigma of 0.72 mV and 14 samples fall outside 1.5 to 2.5 mV; it follows the breakpoint sample by sample, so the spread is ptat_gen's, not the squarer's (doc/margins.md).
+
+## Mirror headroom in comp_sub and ptat_gen
+
+comp_sub's RC of 7 segments left MNR2 and MNR4 32 mV above saturation at fast_hot with the rectifier on; 10 segments (108 kohm, 0.24 V) give at least 69 mV. ptat_gen's cascode on the amplifier's bias output ran at -50 mV at ss, 2.5 V, 105 C, because the bias node sits at 1.4 to 1.7 V; that output has no cascode now and stays within 0.4% of the other outputs.
+
+## Reference-current loop gain at fast_hot
+
+loop_iref gave 36 dB of DC gain at fast_hot against 70 to 72 dB elsewhere. The bench breaks the loop at one input of the OTA, and above the breakpoint vref follows I_REF through the curvature chain and returns to the other input, so the gain seen at the break tops out near the inverse of that return. With test mode on, or with the return taken out, the OTA's own loop has 70 dB; the bench prints both, and row iref_ota_gain holds the second.
+
+## Saturation margins of error_amp
+
+`make margins` found the input pair 24 to 25 mV above saturation at ff, 3.6 V, 105 C and the load pair 46 mV at ss, 2.5 V, -40 C. The bias chain RN sets the folding nodes and RP the load cascodes' gate, so both were redrawn: RN from 200 to 164 kohm lowers the folding nodes, and RP from 200 to 267 kohm gives the load pair more drain voltage (16 segments each, 20 and 32.5 um long).
+
+## Start-up and dip benches losing the kit's npn13G2 at cold
+
+With the new start-up, transients at ss, -40 C stopped with 'timestep too small' at the core's npn13G2 at the moments the start-up switched (release after power-up, re-engaging after deep dips), and which case failed moved with every small change. The same cases finish at reltol 1e-5 or with trtol 1 and agree with the runs that finished at 1e-4, so the start-up, dip, supply-sense and escape benches now run at reltol 1e-5.
+
+## Signoff's own extraction of npn_array
+
+The whole sign-off was started on signoff's own extraction of npn_array (selft=1 and the 28 shorted dummies kept) on the circuit of commit bdc01ae. Its trim bench needed gmin stepping at most points (29 notes at tt, 28 at slow_cold), took 594 CPU-s at tt and 935 at slow_cold against about 65 and 84, and failed at fast_hot: no operating point at code 64, with a singular matrix at an npn13G2's inner collector node, gmin and source stepping and the transient operating point all failing; the sweep at tt failed too. The run was stopped after the trim bench's corners and 15 of its 30 samples. The whole circuit keeps the project's own extraction with selft=0 (row selft_extraction).
