@@ -2,9 +2,6 @@
 
 * The deck defines the logic supply source.
 .include benches/powerup.spice
-* reltol 1e-5: at 1e-4 the step control lost the kit's npn13G2 at ss, -40 C at the start-up's switching
-* events ('timestep too small'), while runs that finished at both tolerances agree.
-.option reltol=1e-5
 Vtest test_source 0 0
 
 .tran 20n 100u uic

@@ -9,14 +9,14 @@ Vtest test_source 0 0
 * events ('timestep too small'), while runs that finished at both tolerances agree.
 .option method=gear reltol=1e-5
 
-* Slow fall of the supply: 10 us ramp, settled until 60 us, then down to 2.0 V at 1 V/ms.
+* Slow fall of the supply: 10 us ramp, settled until 60 us, down to 2.5 V by 70 us, settled until 100 us,
+* then down to 2.0 V at 1 V/ms.
 * A DC sweep down from the corner's supply in 10 mV steps needed gmin stepping at its first point and again
 * inside the start-up's dead band at ss, -40 C, where the stepping may land on another branch of the
 * hysteresis; the ramp keeps the circuit on its own branch. With 1 us steps an npn13G2 stalled during the ramp at ss, -40 C.
-.param fall={(vdd - 2.0) * 1m}
-.csparam stop_time = {60u + fall}
-.csparam top_time = {60u + (vdd - 2.5) * 1m}
-Vsupply supply 0 pwl(0 0 10u {vdd} 60u {vdd} {60u + fall} 2.0)
+.csparam stop_time = {100u + 0.5m}
+.csparam top_time = {100u}
+Vsupply supply 0 pwl(0 0 10u {vdd} 60u {vdd} 70u 2.5 100u 2.5 {100u + 0.5m} 2.0)
 
 .control
 set stop = $&stop_time

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of arkgap was reviewed three times before and during the build. The first review worked concrete cases through the plan by hand and found ten faults, all fixed in the plan before any circuit was drawn. The second review found three more cases in the plan and the specification, and the third, when the plan gained the drawn core, the model and the register, five more. The last table gives the cases worked through while the core was drawn and the corners and mismatch were closed. The table gives each failing case, its severity, the fix, and the bench or run that covers it with its result now. Results come from the CI run that the README's results table names, or from the run named in the row.
+The plan of arkgap was reviewed three times before and during the build. The first review worked concrete cases through the plan by hand and found ten faults, all fixed in the plan before any circuit was drawn. The second review found three more cases in the plan and the specification, and the third, when the plan gained the drawn core, the model and the register, five more. The fourth table gives the cases that a review of the built design found, and the one before it the cases worked through while the core was drawn and the corners and mismatch were closed. The table gives each failing case, its severity, the fix, and the bench or run that covers it with its result now. Results come from the CI run that the README's results table names, or from the run named in the row.
 
 First review
 ------------
@@ -169,3 +169,62 @@ Cases of the drawn core and the corner closure
    * - Planted faults
      - [[fault]] entries: default_code_zero (circuit, row vddd_off_output), comp_sub_mirror_width (circuit, row comp_lift; the model bench's comp_turn_on_c moves from about 78 to 41 C at typical), tar_reset_code_zero (register, row tar_failures) and core_res_wide_tracks (layout, caught by the wide-metal measure)
      - All four caught in the CI run's signoff faults checks.
+
+Fourth review: the built design
+-------------------------------
+
+With every row of the specification met, the built circuit, its benches, the drawn core, the model, the register and the flow were read as at a design review, with the sign-off's run folders and short runs. None of these cases failed a locked row; each is a fault that fails on silicon or hides a margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Covering run and result now
+   * - 19
+     - Start-up at fast_hot, 3.6 V released at 9.1 us with vref at 0.56 V while the amplifier's bias node was at 0.93 of its final 1.68 V; the reference collapsed to 0.29 V, the start-up engaged again, and vref rested near a DC solution at 0.69 V with det halfway up.
+     - The vref and headroom sense and a new bias sense (bsen) each end in a Schmitt trigger; the injector stops at the vref trip, and pg is handed to the amplifier only when both senses release. Failed designs are in doc/failures.md (Start-up released before the amplifier was biased).
+     - startup at every corner, 2.5 and 3.6 V: SU_RESULT. startup_escape, released from vref held at 0.69 V with det at the balance: ESC_RESULT. startup_mismatch_fast_hot, 20 samples at fast_hot, 2.5 V: SUMM_RESULT.
+   * - 20
+     - Supply-sense dead band at slow_cold: below 2.32 V det parked at 0.9 to 1.0 V, MPSW half conducted from x at VDDA and vref followed VDDA - 1.13 V. A held-out 20 us dip to 1.2 V peaked at 1.44 V.
+     - MPSW, the replica's bias and MPX follow one stage (act); ok's pull-down comes from vref (28 to 45 nA, against 0.89 to 1.60 uA through MNOKL), with 0.27 to 0.54 uA more while active for hysteresis; the output device is held off while ok is low.
+     - supply_low, a 1 V/ms fall at every corner: LOW_RESULT. Supply dips in CI at 1.6, 0.4, 2.2, 1.2, 0.8 and 2.0 V: DIP_RESULT. ``make dips`` (doc/dips.md): DIPS_RESULT.
+   * - 21
+     - The start-up's pull-up nodes swung to -9 V in every ramp at fast_hot, with no wire load in the schematic; MNOKL drew 0.89 to 1.60 uA all the time.
+     - A 40 fF MIM capacitor from each inner node to VDDA and wire loads on every node; ok's pull-down from vref. Released, the cell draws 0.11 to 0.24 uA (cell runs at the five supply and corner ends).
+     - startup_node_min, the lowest voltage of any node of the cell during the ramp: NODE_RESULT.
+   * - 22
+     - comp_square's output sink MNO1 ran in triode at fast_hot, 3.6 V (0.128 V across it, 0.289 V saturation voltage), so the mirror gain was about 1.0, not 1.4, and comp_lift's least figure was 1.585 mV against 1.5.
+     - MNO2 biased from a diode of its own (MNQ4): MNO1 is 157 to 195 mV above saturation at 105 C; gain 1.22.
+     - comp at every corner: LIFT_RESULT. comp at tt with 20 mismatch samples (doc/margins.md, commit 41f7e94): lift mean 2.30 mV, sigma 0.72 mV, 14 of 20 samples outside 1.5 to 2.5 mV, following the breakpoint (ptat_gen's spread); recorded, not a row.
+   * - 22b
+     - Saturation margins: error_amp's load pair 46 mV at slow_cold, comp_sub's MNR2 and MNR4 32 mV at fast_hot, and iref_gen's loop gain 36 dB at fast_hot.
+     - error_amp's RN 164 kohm and RP 267 kohm (redrawn), comp_sub's RC 10 segments, ptat_gen's bias output without its cascode. The 36 dB was the return through vref and the curvature chain at the loop bench's break; the OTA's own loop has 70 dB.
+     - ``make margins`` (doc/margins.md): MARGIN_RESULT. Row iref_ota_gain: IREF_RESULT.
+   * - 23
+     - The ladder's PMOS switches leaked 3.2 nA into the B string at fast_hot, about 0.17 mV at vref, which the trim keeps.
+     - NMOS switches alone.
+     - Block run of the ladder at ff, 105 C, code 64: 0.05 nA out of B and 0.01 nA out of A. The model bench's leak_105_na: LEAK_RESULT. psrr at slow_cold: PSRR_RESULT.
+   * - 24
+     - The merged RN and RP of the extracted error_amp dropped 30 of 32 contact heads (-1.05%); npn_array's own metal was not in the A-against-B budget.
+     - error_amp enters through signoff's own extraction, each chain as drawn; npn_array's paths are solved as a resistor grid on its GDS (scripts/npn_paths.py, with tests on layouts of known resistance).
+     - ``make budgets``: A collector path 3.10 ohm and emitters 0.28 ohm, B 1.35 and 0.04 ohm, A against B 2.00 ohm in npn_array and 0.05 ohm in core_res (2.05 of 5 ohm); R1 wiring with the B path 1.50 ohm.
+   * - 25
+     - The comp_sub fault failed only comp_lift, so no model figure moved in CI.
+     - Row model_comp_turn_on (50 to 95 C) on the model bench's fitted turn-on, and a second fault entry on it.
+     - MODEL_RESULT.
+   * - 26
+     - flow/constraint.sdc launched tdi and tupd from tck's rising edge while the tester drives them 2 ns after the falling edge; the datasheet gave no input setup or hold.
+     - Input delays from the falling edge (1 to 3 ns); the flow prints the pins' setup and hold, which the datasheet states.
+     - tar_flow: FLOW_RESULT.
+   * - 27
+     - TC after trim over 30 samples: mean 8.34, sigma 2.66, worst 15.46 ppm/C.
+     - The record split by block (``make mismatch_split``).
+     - doc/mismatch.md, section Split by block: SPLIT_RESULT.
+   * - 16b
+     - signoff's own extraction of npn_array (selft=1, shorted dummies kept) no longer stalled start-up, so the whole sign-off was to be run on it.
+     - Not taken.
+     - The whole sign-off on it (circuit of commit bdc01ae) needed gmin stepping at most trim points and found no operating point at fast_hot, code 64; stopped after the trim bench. Row selft_extraction stays pending with a 'tool:' reason.
+

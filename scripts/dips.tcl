@@ -109,7 +109,7 @@ while {[llength $queue] > 0 || [dict size $running] > 0} {
 
 # Record
 set lines [list "# Supply dips" "" \
-    "The reference watches its supply through the start-up circuit's supply sense, so a dip of VDDA that takes the amplifier's headroom engages the start-up until the supply returns. This record drops VDDA from the corner's supply to each depth for 20 us with 1 us edges, and once to 2.25 V with 1 V/ms edges, after a 10 us ramp and 40 us of settling, on the extracted core. Run it with \`make dips\` (build/dips holds each run's deck and log); CI's own dip rows run five depths in one deck." \
+    "The reference watches its supply through the start-up circuit's supply sense, so a dip of VDDA that takes the amplifier's headroom engages the start-up until the supply returns. This record drops VDDA from the corner's supply to each depth for 20 us with 1 us edges, and once to 2.25 V with 1 V/ms edges, after a 10 us ramp and 40 us of settling, on the extracted core. Run it with \`make dips\` (build/dips holds each run's deck and log); CI's own dip rows run six depths (1.6, 0.4, 2.2, 1.2, 0.8 and 2.0 V) in one deck." \
     "" "Each dip is judged as CI judges its dips: the peak after the return at most 1.26 V, and back within 0.1% of the output before the dip within 50 us. A dip whose run failed stands as failed." \
     "" "Run of $run, $date." "" \
     "| corner | depth (V) | edges | lowest vref in the dip (V) | peak after return (V) | back within 0.1% (us) | start-up engaged | verdict |" \

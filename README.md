@@ -43,7 +43,7 @@ The core is drawn in Magic by one short Tcl script a cell (`layout/*.tcl`); `mak
 | core_res | ![core_res](doc/img/core_res.png) | interleaved rppd units of R1, R2a, R2b, Rt and Rb with end dummies | R2b/R2a, R2b/R1 and Rt/Rb against their unit counts, with wiring |
 | error_amp | ![error_amp](doc/img/error_amp.png) | common-centroid input quad with dummies, interdigitated folding and load pairs | open-loop DC gain at the three corners |
 
-Every bench of the whole circuit runs on the extracted netlists of these three cells and on the schematics of the others. npn_array enters through the project's own extraction (`scripts/selft0.tcl`): Magic's extraction keeps only the size of each npn13G2, so it carries selft=0 back in as the schematic has it, and it leaves out the 28 shorted dummies, which LVS drops as well. `make budgets` checks the plan's wiring budgets on the extracted netlists and `make rules` measures the kit's LU.b and wide-metal spacing rules on each drawn cell.
+Every bench of the whole circuit runs on the extracted netlists of these three cells and on the schematics of the others. npn_array enters through the project's own extraction (`scripts/selft0.tcl`): Magic's extraction keeps only the size of each npn13G2, so it carries selft=0 back in as the schematic has it, and it leaves out the 28 shorted dummies, which LVS drops as well. error_amp enters through signoff's own extraction, with each bias chain as its 16 drawn rppd segments. `make budgets` checks the plan's wiring budgets on the extracted netlists, with npn_array's own metal from its ports to the diodes solved as a resistor grid on its GDS (`scripts/npn_paths.py`, since its extraction carries capacitance only), and `make rules` measures the kit's LU.b and wide-metal spacing rules on each drawn cell.
 
 ## Model, register and flow
 
@@ -116,6 +116,8 @@ You need ngspice, xschem, Magic, KLayout with its Python module, netgen, Icarus 
 | `make check` | the project's tests, the kit-rule measure, the wiring budgets, then `signoff run` on each configuration in `signoff/` |
 | `make layout`, `make extracted` | the drawn core's GDS, and npn_array's own extraction with selft=0 |
 | `make budgets`, `make rules` | wiring budgets on the extracted netlists; LU.b and wide-metal spacing on each drawn cell |
+| `make margins` | VDS - VDSAT of every MOS device at the corners and crossings, written to `doc/margins.md` |
+| `make dips` | supply dips from 0 to 2.4 V in 0.2 V steps and a slow dip to 2.25 V at every corner, written to `doc/dips.md` (outside CI) |
 | `make pictures` | the layout pictures in `doc/img/` |
 | `make guess` | types out the operating-point guess of the benches (`benches/guess_full.spice`, `benches/guess_split.spice`) |
 | `make schematics` | types out the generated schematics again |
@@ -154,3 +156,5 @@ The whole of CI took 27.6 minutes, against 27.2 minutes for the CI run of commit
 - `doc/failures.md`: design failures met on the way, with cause and fix.
 - `doc/crossings.md`: each block's shortest bench at the corner crossings.
 - `doc/mismatch.md`: TC after trim over 30 mismatch samples, and its spread split by block.
+- `doc/margins.md`: saturation margin of every MOS device at the corners and crossings.
+- `doc/dips.md`: supply dips of every depth at every corner.
