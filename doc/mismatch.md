@@ -76,10 +76,10 @@ The 30-sample split runs that have finished, on the circuit of commit c1e552a (r
 | ptat_gen, iref_gen, comp_sub, comp_square | 28 of 30 | 6.63 | 1.47 | 10.48 | 31 | 0.000 | 95.1 | 28.7 |
 | Root sum of squares of these three | | | 2.60 | | 96 | 1.016 | | 28.7 |
 | Every cell, commit 40a596d | 30 of 30 | 8.34 | 2.66 | 15.46 | 100 | 1.344 | 100.7 | 24.4 |
-| No cell (nominal), commit 44141b8 | 1 | 6.50 | | | | 0.078 (error) | 102.8 | |
+| No cell (nominal), commit 44141b8 | 1 | 6.50 | | | | +0.078 (its error) | 102.8 | |
 
-- The error amplifier dominates. Its mismatch alone gives a TC sigma of 2.12 ppm/C and a worst of 12.64, 63 % of the whole record's TC variance, with an error before trim of only 0.18 % sigma (about 2.2 mV at VREF). Its TC grows with the size of that error on either side: samples within ±0.04 % of zero error lie at 5.1 to 5.7 ppm/C, those beyond ±0.25 % at 8.2 to 12.6 ppm/C. An offset constant in temperature, turned into a tilt by the one-point PTAT trim, is what this shows.
-- The curvature chain comes second, not level with the amplifier: a TC sigma of 1.47 ppm/C (31 % of the variance) and a worst of 10.48. Its own mismatch gives an I_COMP sigma of 28.7 nA at 105 C, as large as the whole record's 24.4 nA, so the I_COMP spread is the chain's own. Its TC falls as I_COMP rises up to about 125 nA (4.6 to 5.0 ppm/C at 118 to 134 nA) and rises below the nominal 103 nA (8.5 to 10.5 ppm/C at 22 to 61 nA), so the nominal I_COMP sits below the TC's best value.
+- The error amplifier dominates. Its mismatch alone gives a TC sigma of 2.12 ppm/C and a worst of 12.64, 63 % of the whole record's TC variance, with an error before trim of only 0.18 % sigma (about 2.2 mV at VREF). Its TC grows with the size of that error on either side: samples within ±0.04 % of zero error lie at 5.1 to 6.1 ppm/C, those beyond ±0.25 % at 8.2 to 12.6 ppm/C. An offset constant in temperature, turned into a tilt by the one-point PTAT trim, is what this shows.
+- The curvature chain comes second, not level with the amplifier: a TC sigma of 1.47 ppm/C (31 % of the variance) and a worst of 10.48. Its own mismatch gives an I_COMP sigma of 28.7 nA at 105 C, as large as the whole record's 24.4 nA, so the I_COMP spread is the chain's own. Its TC falls as I_COMP rises up to about 125 nA (4.6 to 5.2 ppm/C at 118 to 134 nA) and rises below the nominal 103 nA (8.5 to 10.5 ppm/C at 22 to 61 nA), so the nominal I_COMP sits below the TC's best value.
 - npn_array sets most of the error before trim (1.0 % sigma) but little TC (0.34 ppm/C sigma), since its error is PTAT and the trim takes it out.
 - The three groups' root sum of squares, 2.60 ppm/C, is close to the whole record's 2.66 ppm/C of commit 40a596d, so the blocks' shares add as independent terms. The 3-sample proof in the section above showed far smaller group sigmas; three samples were too few.
 - Not yet run at 30 samples: core_res with trim_ladder, the rest (level_shifter, startup, test_mux) and the whole record on this circuit. In the 3-sample proof they gave TC sigmas of 0.13 and 0.00 ppm/C. `make mismatch_split MISMATCH_SPLIT_OPTIONS="-samples 30 -j 3 -keep"` finishes them, keeps the runs above, and rewrites the section above with all six.
