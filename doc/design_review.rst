@@ -186,27 +186,27 @@ With every row of the specification met, the built circuit, its benches, the dra
    * - 19
      - Start-up at fast_hot, 3.6 V released at 9.1 us with vref at 0.56 V while the amplifier's bias node was at 0.93 of its final 1.68 V; the reference collapsed to 0.29 V, the start-up engaged again, and vref rested near a DC solution at 0.69 V with det halfway up.
      - The vref and headroom sense and a new bias sense (bsen) each end in a Schmitt trigger; the injector stops at the vref trip, and pg is handed to the amplifier only when both senses release. Failed designs are in doc/failures.md (Start-up released before the amplifier was biased).
-     - startup at every corner, 2.5 and 3.6 V: SU_RESULT. startup_escape, released from vref held at 0.69 V with det at the balance: ESC_RESULT. startup_mismatch_fast_hot, 20 samples at fast_hot, 2.5 V: SUMM_RESULT.
+     - startup at every corner, 2.5 and 3.6 V: settling 26.52 to 45.43 us, peak 1.221 to 1.224 V (CI run of commit c60eb22). startup_escape, released from vref held at 0.69 V with det at the balance: back within 0.1% in 9.404 to 16.62 us, ending at 1.196 to 1.205 V (CI run of commit c60eb22). startup_mismatch_fast_hot, 20 samples at fast_hot, 2.5 V: 34.9 to 47.09 us.
    * - 20
      - Supply-sense dead band at slow_cold: below 2.32 V det parked at 0.9 to 1.0 V, MPSW half conducted from x at VDDA and vref followed VDDA - 1.13 V. A held-out 20 us dip to 1.2 V peaked at 1.44 V.
      - MPSW, the replica's bias and MPX follow one stage (act); ok's pull-down comes from vref (28 to 45 nA, against 0.89 to 1.60 uA through MNOKL), with 0.27 to 0.54 uA more while active for hysteresis; the output device is held off while ok is low.
-     - supply_low, a 1 V/ms fall at every corner: LOW_RESULT. Supply dips in CI at 1.6, 0.4, 2.2, 1.2, 0.8 and 2.0 V: DIP_RESULT. ``make dips`` (doc/dips.md): DIPS_RESULT.
+     - supply_low, a 1 V/ms fall at every corner: output held within 0.1% down to 2 to 2.223 V (CI run of commit c60eb22). Supply dips in CI at 1.6, 0.4, 2.2, 1.2, 0.8 and 2.0 V: tt and fast_hot met, peak 1.227 to 1.237 V and back in 22.8 to 36.7 us; slow_cold missed, 1.287 V and 58.5 us at 2.5 V, 1.388 V at 3.6 V, where the run then stops with timestep too small, so signoff takes no figure of the rows (CI run of commit c60eb22); listed in signoff/pending. ``make dips`` (doc/dips.md): 40 of 42 dips met at the corners' own supplies (commit feec8bb); slow_cold 0.2 and 0.4 V peak at 1.324 and 1.287 V.
    * - 21
      - The start-up's pull-up nodes swung to -9 V in every ramp at fast_hot, with no wire load in the schematic; MNOKL drew 0.89 to 1.60 uA all the time.
      - A 40 fF MIM capacitor from each inner node to VDDA and wire loads on every node; ok's pull-down from vref. Released, the cell draws 0.11 to 0.24 uA (cell runs at the five supply and corner ends).
-     - startup_node_min, the lowest voltage of any node of the cell during the ramp: NODE_RESULT.
+     - startup_node_min, the lowest voltage of any node of the cell during the ramp: -0.06924 to -0.03559 V (CI run of commit c60eb22).
    * - 22
      - comp_square's output sink MNO1 ran in triode at fast_hot, 3.6 V (0.128 V across it, 0.289 V saturation voltage), so the mirror gain was about 1.0, not 1.4, and comp_lift's least figure was 1.585 mV against 1.5.
      - MNO2 biased from a diode of its own (MNQ4): MNO1 is 157 to 195 mV above saturation at 105 C; gain 1.22.
-     - comp at every corner: LIFT_RESULT. comp at tt with 20 mismatch samples (doc/margins.md, commit 41f7e94): lift mean 2.30 mV, sigma 0.72 mV, 14 of 20 samples outside 1.5 to 2.5 mV, following the breakpoint (ptat_gen's spread); recorded, not a row.
+     - comp at every corner: lift 1.683 to 2.29 mV, breakpoint 59.43 to 63.86 C (CI run of commit c60eb22). comp at tt with 20 mismatch samples (doc/margins.md, commit 41f7e94): lift mean 2.30 mV, sigma 0.72 mV, 14 of 20 samples outside 1.5 to 2.5 mV, following the breakpoint (ptat_gen's spread); recorded, not a row.
    * - 22b
      - Saturation margins: error_amp's load pair 46 mV at slow_cold, comp_sub's MNR2 and MNR4 32 mV at fast_hot, and iref_gen's loop gain 36 dB at fast_hot.
      - error_amp's RN 164 kohm and RP 267 kohm (redrawn), comp_sub's RC 10 segments, ptat_gen's bias output without its cascode. The 36 dB was the return through vref and the curvature chain at the loop bench's break; the OTA's own loop has 70 dB.
-     - ``make margins`` (doc/margins.md): MARGIN_RESULT. Row iref_ota_gain: IREF_RESULT.
+     - ``make margins`` (doc/margins.md): every analog device at least 60 mV above saturation, the least error_amp's input pair at ff, 3.6 V, 105 C (60 and 62 mV, against 24 and 25 before) and its load pair at ss, 2.5 V, -40 C (69 mV, against 46); run of commit 87d6528 with uncommitted changes, the circuit of the CI run. Row iref_ota_gain: 70.05 to 71.54 dB (CI run of commit c60eb22).
    * - 23
      - The ladder's PMOS switches leaked 3.2 nA into the B string at fast_hot, about 0.17 mV at vref, which the trim keeps.
      - NMOS switches alone.
-     - Block run of the ladder at ff, 105 C, code 64: 0.05 nA out of B and 0.01 nA out of A. The model bench's leak_105_na: LEAK_RESULT. psrr at slow_cold: PSRR_RESULT.
+     - Block run of the ladder at ff, 105 C, code 64: 0.05 nA out of B and 0.01 nA out of A. The model bench's leak_105_na: -0.050 to -0.053 nA at 105 C (CI run of commit c60eb22). psrr_supply_ends: 66.38 to 73.46 dB over the corners at both supply ends (CI run of commit c60eb22).
    * - 24
      - The merged RN and RP of the extracted error_amp dropped 30 of 32 contact heads (-1.05%); npn_array's own metal was not in the A-against-B budget.
      - error_amp enters through signoff's own extraction, each chain as drawn; npn_array's paths are solved as a resistor grid on its GDS (scripts/npn_paths.py, with tests on layouts of known resistance).
@@ -214,15 +214,15 @@ With every row of the specification met, the built circuit, its benches, the dra
    * - 25
      - The comp_sub fault failed only comp_lift, so no model figure moved in CI.
      - Row model_comp_turn_on (50 to 95 C) on the model bench's fitted turn-on, and a second fault entry on it.
-     - MODEL_RESULT.
+     - Row model_comp_turn_on 79.1 to 81.2 C and model_error 0.02209 to 0.03012 mV (CI run of commit c60eb22); the fault entry comp_sub_mirror_width_model is caught in the same run.
    * - 26
      - flow/constraint.sdc launched tdi and tupd from tck's rising edge while the tester drives them 2 ns after the falling edge; the datasheet gave no input setup or hold.
      - Input delays from the falling edge (1 to 3 ns); the flow prints the pins' setup and hold, which the datasheet states.
-     - tar_flow: FLOW_RESULT.
+     - tar_flow: slack 0.399 ns at the slow corner and 0.137 ns at the fast one, no route violation (CI run of commit c60eb22); the pins need the setup and hold in the datasheet.
    * - 27
      - TC after trim over 30 samples: mean 8.34, sigma 2.66, worst 15.46 ppm/C.
      - The record split by block (``make mismatch_split``).
-     - doc/mismatch.md, section Split by block: SPLIT_RESULT.
+     - doc/mismatch.md, section Split by block: with 30 samples a group on the circuit of commit c1e552a, error_amp alone gives a TC sigma of 2.12 ppm/C (63% of the variance), the curvature chain 1.47 (31%), npn_array 0.34; the chain is second, not level with the amplifier, so the chopped amplifier is the next fix; core_res with trim_ladder, the rest and the whole record on that circuit were not run at 30 samples.
    * - 16b
      - signoff's own extraction of npn_array (selft=1, shorted dummies kept) no longer stalled start-up, so the whole sign-off was to be run on it.
      - Not taken.

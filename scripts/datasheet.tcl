@@ -52,7 +52,6 @@ set characteristics {
     "Start-up to 0.1%" "2.5 V, mismatch" startup_mismatch samples
     "Highest output during start-up" "2.5 and 3.6 V" startup_overshoot circuit
     "Lowest supply holding the output to 0.1%" "1 V/ms fall" supply_low circuit
-    "Highest output after a supply dip" "dips to 0.4 to 2.2 V" dip_overshoot circuit
     "Output shift entering test mode" "27 C, untrimmed" testmode_shift circuit
     "Output lift by I_COMP" "105 C" comp_lift circuit
     "Turn-on of the rectified current" "" comp_breakpoint circuit

@@ -1,23 +1,12 @@
 # Spread of mismatch samples
 
-namespace eval spread {}
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
-# Numbers of a list, refusing anything else
-proc spread::numbers {what values} {
-    if {[llength $values] == 0} {
-        error "$what: no values"
-    }
-    foreach value $values {
-        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-            error "$what: '$value' is not a number"
-        }
-    }
-    return $values
-}
+namespace eval spread {}
 
 # Mean, sample sigma, least and greatest
 proc spread::statistics {values} {
-    spread::numbers statistics $values
+    measure::numbers statistics $values
     set count [llength $values]
     if {$count < 2} {
         error "statistics: one value has no sigma"
@@ -32,7 +21,7 @@ proc spread::statistics {values} {
 
 # Root sum of squares of sigmas
 proc spread::rss {sigmas} {
-    spread::numbers rss $sigmas
+    measure::numbers rss $sigmas
     set sum 0.0
     foreach sigma $sigmas {
         if {$sigma < 0} {

@@ -71,7 +71,7 @@ Drive tdi and tupd from the falling edge of tck, as the register's bench does (2
 | setup of tdi and tupd (ns) | 1.016 | 0.530 |
 | hold of tdi and tupd (ns) | 0.039 | 0.042 |
 
-These come from the flow's timing of the routed register (`flow/run.tcl`) in a run of commit bdc01ae, with the 5% derate and the clock uncertainty of the constraints.
+These come from the flow's timing of the routed register (`flow/run.tcl`) in the CI run of commit c60eb22, with the 5% derate and the clock uncertainty of the constraints.
 
 ## Trim at 27 C
 
@@ -93,30 +93,31 @@ With test_en = 1 the curvature current is switched off and atest carries V_PTAT,
 Min and max are over the three corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 2.5 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 105 C, bcs passives), and over mismatch samples where noted. Typ is tt without mismatch. Every bench of the whole circuit runs with the drawn core extracted and the other cells as schematics.
 
 <!-- characteristics: written by scripts/datasheet.tcl -->
-From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of commit bb16a11 on 2026-12-25, which ended SIGNOFF PASS: every binding row is met, and the stretch row for 5 ppm/C at typical is printed as missed.
+From the CI run of commit c60eb22.
 
 | Characteristic | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Output at the reset code (64) | 3 corners | 1.196 | 1.201 | 1.205 | V | transistors, drawn core extracted |
-| Error before trim | 27 C, mismatch | -2.873 |  | 3.011 | % | transistors, drawn core extracted, 20 to 30 mismatch samples |
-| Error after trim | 27 C, mismatch | -0.03344 |  | 0.03713 | % | transistors, drawn core extracted, 20 to 30 mismatch samples |
-| Temperature coefficient after trim | -40 to 105 C, box | 6.553 | 6.553 | 7.596 | ppm/C | transistors, drawn core extracted |
-| Largest trim step | 27 C | 0.9337 | 0.934 | 0.9343 | mV | transistors, drawn core extracted |
-| Smallest trim step | 27 C | 0.9124 | 0.9126 | 0.9129 | mV | transistors, drawn core extracted |
+| Error before trim | 27 C, mismatch | -2.715 |  | 3.033 | % | transistors, drawn core extracted, 20 to 30 mismatch samples |
+| Error after trim | 27 C, mismatch | -0.03804 |  | 0.03696 | % | transistors, drawn core extracted, 20 to 30 mismatch samples |
+| Temperature coefficient after trim | -40 to 105 C, box | 6.505 | 6.505 | 6.778 | ppm/C | transistors, drawn core extracted |
+| Largest trim step | 27 C | 0.9336 | 0.934 | 0.9343 | mV | transistors, drawn core extracted |
+| Smallest trim step | 27 C | 0.9123 | 0.9126 | 0.9129 | mV | transistors, drawn core extracted |
 | Trim range below the reset code | 27 C | 4.866 | 4.891 | 4.905 | % | transistors, drawn core extracted |
-| Trim range above the reset code | 27 C | 4.846 | 4.871 | 4.886 | % | transistors, drawn core extracted |
-| Line regulation | 2.5 to 3.6 V, ss, -40 C | 0.01088 |  | 0.01088 | mV/V | transistors, drawn core extracted |
-| Supply rejection at 10 kHz | 2.5 and 3.6 V | 58.24 | 59.61 | 62.04 | dB | transistors, drawn core extracted |
-| Supply current | tt, 3.3 V | 37.02 | 37.02 | 37.02 | uA | transistors, drawn core extracted |
-| Start-up to 0.1% | 10 us ramp to 2.5 V | 28.3 | 36.34 | 37.68 | us | transistors, drawn core extracted |
-| Start-up to 0.1% | 2.5 V, mismatch | 35.37 |  | 37.19 | us | transistors, drawn core extracted, 20 to 30 mismatch samples |
-| Highest output during start-up | 2.5 and 3.6 V | 1.213 | 1.214 | 1.237 | V | transistors, drawn core extracted |
-| Output shift entering test mode | 27 C, untrimmed | 0.003651 | 0.006378 | 0.03427 | mV | transistors, drawn core extracted |
-| Output lift by I_COMP | 105 C | 1.585 | 1.804 | 1.92 | mV | transistors, drawn core extracted |
-| Turn-on of the rectified current |  | 59.41 | 61.04 | 63.84 | C | transistors, drawn core extracted |
-| Core loop phase margin | 5 pF | 59.99 | 62.75 | 63.73 | deg | transistors, drawn core extracted |
-| Core loop gain margin | 5 pF | 19.77 | 19.81 | 20.25 | dB | transistors, drawn core extracted |
-| Model against the circuit | -40 to 105 C | 0.02734 | 0.02871 | 0.04247 | mV | model against transistors |
+| Trim range above the reset code | 27 C | 4.846 | 4.871 | 4.885 | % | transistors, drawn core extracted |
+| Line regulation | 2.5 to 3.6 V, ss, -40 C | 0.01919 |  | 0.01919 | mV/V | transistors, drawn core extracted |
+| Supply rejection at 10 kHz | 2.5 and 3.6 V | 66.38 | 67.82 | 73.46 | dB | transistors, drawn core extracted |
+| Supply current | tt, 3.3 V | 35.7 | 35.7 | 35.7 | uA | transistors, drawn core extracted |
+| Start-up to 0.1% | 10 us ramp to 2.5 V | 26.52 | 38.6 | 45.43 | us | transistors, drawn core extracted |
+| Start-up to 0.1% | 2.5 V, mismatch | 37.92 |  | 39.57 | us | transistors, drawn core extracted, 20 to 30 mismatch samples |
+| Highest output during start-up | 2.5 and 3.6 V | 1.221 | 1.224 | 1.224 | V | transistors, drawn core extracted |
+| Lowest supply holding the output to 0.1% | 1 V/ms fall | 2 | 2 | 2.223 | V | transistors, drawn core extracted |
+| Output shift entering test mode | 27 C, untrimmed | 0.003903 | 0.006856 | 0.07744 | mV | transistors, drawn core extracted |
+| Output lift by I_COMP | 105 C | 1.683 | 2.067 | 2.29 | mV | transistors, drawn core extracted |
+| Turn-on of the rectified current |  | 59.43 | 61.04 | 63.86 | C | transistors, drawn core extracted |
+| Core loop phase margin | 5 pF | 57.06 | 62.31 | 63.3 | deg | transistors, drawn core extracted |
+| Core loop gain margin | 5 pF | 19.78 | 19.81 | 20.28 | dB | transistors, drawn core extracted |
+| Model against the circuit | -40 to 105 C | 0.02209 | 0.02209 | 0.03012 | mV | model against transistors |
 | Register bench failures |  | 0 | 0 | 0 | count | register RTL and model in Icarus |
 | Register outputs unknown after reset |  | 0 | 0 | 0 | count | register RTL and model in Icarus |
 | Register slack, slow | 50 MHz, 5% derate | 0.399 | 0.399 | 0.399 | ns | routed register, OpenSTA |
