@@ -58,7 +58,7 @@ Planted faults, each a patch in `tests/faults/` that signoff applies to a copy: 
 Every figure below comes from `signoff run signoff/arkgap.toml` at the corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 2.5 V, -40 C) and fast_hot (ff, 3.6 V, 105 C), with the drawn core extracted (npn_array, core_res, error_amp) and the other cells as schematics; signoff's status words "on the schematic" refer to those other cells. Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
 
 <!-- results: written by scripts/results.tcl -->
-From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of commit c60eb22 on 2026-12-25, whose sign-off of arkgap ended SIGNOFF_VERDICT: every binding row is met; the stretch row for 5 ppm/C at typical is printed as missed, and the supply-dip rows, missed at slow_cold, are on the pending list.
+From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of commit c60eb22 on 2026-12-25, whose sign-off of arkgap ended SIGNOFF OPEN (core_res, error_amp and npn_array SIGNOFF PASS): every binding row is met; the stretch row for 5 ppm/C at typical is printed as missed, and the supply-dip rows, missed at slow_cold, are on the pending list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -151,7 +151,7 @@ Benchmark, from the CI run of commit c60eb22 (.ci/run on a fresh clone, 2026-12-
 | trim bench sweep, slow_cold | 30 | 91 | at most 4.67 |
 | trim bench sweep, fast_hot | 30 | 86 | at most 4.44 |
 
-The whole of CI took CI_MINUTES minutes, against 27.6 minutes for the CI run of commit bb16a11, before the start-up's and the dips' new benches and the tighter tolerance of the transients; the sign-off of arkgap alone took 39 minutes of it. `make` takes about a minute.
+The whole of CI took 54.4 minutes, over the 30 minutes aimed at,, against 27.6 minutes for the CI run of commit bb16a11, before the start-up's and the dips' new benches and the tighter tolerance of the transients; the sign-off of arkgap alone took 39 minutes of it. `make` takes about a minute.
 
 ## Documents
 
