@@ -58,7 +58,7 @@ First review
    * - 9
      - With VDDA up and VDDD absent or late, the level shifters latched any code and could latch test mode.
      - high
-     - VDDD-valid detector in every level shifter, forcing code 64 and test_en 0 below about 0.7 V.
+     - VDDD-valid detector in every level shifter, forcing code 64 and test_en 0 while VDDD is low.
      - Benches startup_vddd_off and startup_vddd_late at the three corners: 1.197 to 1.205 V, settled in 37.3 us or less. Row vddd_late_mismatch: all 20 samples settle in 35.5 to 36.8 us, since the detector holds the default from the start of the VDDA ramp (doc/failures.md).
    * - 10
      - Start-up from zero current at -40 C stalled on the kit's self-heating network.
@@ -86,7 +86,7 @@ Second review
    * - 12
      - VDDD rising late with the register's reset released leaves the register's power-up state on the trim pins once the detector lets go.
      - high
-     - The register's reset must be held by a power-on reset from before VDDD reaches 0.7 V until it is above 1.08 V.
+     - The register's reset must be held by a power-on reset from the start of the VDDD ramp until it is above 1.08 V.
      - The register's reset test (benches/tar_reset_tb.sv, bench tar_sim) ramps VDDD to 1.08 and 1.32 V with trst_n held from 0 V and released at 0.85, 0.925 and 1.0 V, with the detector's default modelled in the bench, and checks the outputs at every step: 0 unknown outputs and 0 failures (row tar_unknown_outputs and tar_failures, CI run). The analog side of a late VDDD, with the trim pins at the reset code as the register drives them, is startup_vddd_late (rows vddd_late_settle and vddd_late_mismatch). The register and the level shifters were not simulated together in one mixed run.
    * - 13
      - A dead curvature current passes every binding row, because 2 mV at 105 C is worth only about 11.5 ppm/C.
@@ -129,7 +129,7 @@ Third review: drawn core, model and register
    * - 18
      - Holding trst_n low until VDDD is above 1.08 V cannot be met by a power-on reset with spread.
      - medium
-     - A release window below 1.08 V less the reset's spread and above the default's highest release level.
+     - A release window below 1.08 V less the reset's spread, with the reset asserted from the start of the VDDD ramp; the register holds the detector's default word until the detector lets go.
      - The window is in the datasheet's power-up table and is run by the register's reset test (see finding 12).
 
 Cases of the drawn core and the corner closure
@@ -227,4 +227,8 @@ With every row of the specification met, the built circuit, its benches, the dra
      - signoff's own extraction of npn_array (selft=1, shorted dummies kept) no longer stalled start-up, so the whole sign-off was to be run on it.
      - Not taken.
      - The whole sign-off on it (circuit of commit bdc01ae) needed gmin stepping at most trim points and found no operating point at fast_hot, code 64; stopped after the trim bench. Row selft_extraction stays pending with a 'tool:' reason.
+   * - 28
+     - Documents: the detector's release level was given as 0.7 V; the model's NaN claim held only after an input change.
+     - Reset window stated without a level; the model's sentence narrowed.
+     - Documents only; no run.
 

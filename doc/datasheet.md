@@ -44,16 +44,16 @@ The register `rtl/tar.sv` (module tar) has these ports:
 
 ## Power-up and reset
 
-The reference starts by itself from a supply ramp of 10 us, and settles within 0.1% in under 50 us. While VDDD is below about 0.7 V, a detector inside the macro forces the code to 64 and test mode off, so a late or missing logic supply leaves vref at its reset value. The register must then hand over the same values when the detector lets go, which sets a window for its reset:
+The reference starts by itself from a supply ramp of 10 us, and settles within 0.1% in under 50 us. While VDDD is low, a detector inside the macro forces the code to 64 and test mode off, so a late or missing logic supply leaves vref at its reset value. The register must then hand over the same values when the detector lets go, which sets a window for its reset:
 
 | Step | Condition |
 | --- | --- |
-| trst_n asserted | before VDDD reaches 0.7 V, the detector's highest release level |
-| trst_n released | after VDDD is above 0.7 V with margin, and below 1.08 V less your power-on reset's spread, for example between 0.85 and 1.0 V |
+| trst_n asserted | from the start of the VDDD ramp, by your power-on reset |
+| trst_n released | below 1.08 V less your power-on reset's spread, for example between 0.85 and 1.0 V |
 | tck | stopped while trst_n is released; the flow does not time a clock edge against the release |
 | first write | after the release |
 
-A reset that is not yet asserted when VDDD passes 0.7 V lets the register's power-up state reach the trim pins once the detector lets go, and one released above 1.08 V holds the register in reset at the bottom of the VDDD range. The register's reset test (`benches/tar_reset_tb.sv`) runs this sequence with releases at 0.85, 0.925 and 1.0 V on VDDD ramps to 1.08 and 1.32 V.
+A reset that is not asserted from the start of the VDDD ramp lets the register's power-up state reach the trim pins once the detector lets go, and one released above 1.08 V holds the register in reset at the bottom of the VDDD range. The register's reset test (`benches/tar_reset_tb.sv`) runs this sequence with releases at 0.85, 0.925 and 1.0 V on VDDD ramps to 1.08 and 1.32 V.
 
 ## Writing the register
 

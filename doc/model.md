@@ -13,7 +13,7 @@
 | vref | output real | V | reference output |
 | atest | output real | V | V_PTAT in test mode, 0.0 otherwise (a real net can't be high impedance) |
 
-An X or Z on any trim bit or on test_en makes vref and atest NaN, so an unreset register shows at once. Below 2.3 V of vdda the model gives 0.0 on both outputs. That level is a power-good stand-in and was not fitted to the circuit's dropout. Inside the model, `icomp` holds the curvature current in amperes.
+Once any input has changed, an X or Z on any trim bit or on test_en makes vref and atest NaN. While every input holds its value from time zero, both outputs read 0.0, as for a missing supply. Below 2.3 V of vdda the model gives 0.0 on both outputs. That level is a power-good stand-in and was not fitted to the circuit's dropout. Inside the model, `icomp` holds the curvature current in amperes.
 
 The parameters come from `arkgap_params.svh`, found on the include path. The committed `model/arkgap_params.svh` holds the typical corner and is typed out by `make model_parameters`. For another corner, take the file that the model bench writes into its run folder.
 
