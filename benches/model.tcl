@@ -5,6 +5,7 @@ set root [pwd]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts ngspice.tcl]
 source [file join $root scripts fit.tcl]
+source [file join $root scripts model_compare.tcl]
 set folder [ngspice::setting DIR]
 set corner [ngspice::setting CORNER]
 set vdd [ngspice::setting VDD]
@@ -395,89 +396,27 @@ foreach name [lsort [dict keys $parameters]] {
 close $channel
 puts "model: parameters in $path"
 
-# Model in Icarus: a list of points (code temp test_en), one output line each
-proc model_points {name points} {
-    global root folder corner vdd
-    set bench [file join $folder $name.sv]
-    set channel [open $bench w]
-    puts $channel "`timescale 1ns/1ps"
-    puts $channel "module $name;"
-    puts $channel "    real vdda, temp, vref, atest;"
-    puts $channel "    logic \[6:0\] trim;"
-    puts $channel "    logic test_en;"
-    puts $channel "    arkgap dut (.vdda(vdda), .temp(temp), .trim(trim), .test_en(test_en), .vref(vref), .atest(atest));"
-    puts $channel "    initial begin"
-    puts $channel "        vdda = $vdd;"
-    puts $channel "        \$display(\"corner %s\", dut.CORNER);"
-    foreach point $points {
-        lassign $point code temp test
-        puts $channel "        trim = $code; temp = $temp; test_en = $test; #1;"
-        puts $channel "        \$display(\"point $code $temp $test %.9f %.9f\", vref, atest);"
-    }
-    puts $channel "        \$finish;"
-    puts $channel "    end"
-    puts $channel "endmodule"
-    close $channel
-    set binary [file join $folder $name.vvp]
-    exec iverilog -g2012 -I $folder -o $binary [file join $root model arkgap.sv] $bench 2>@ stderr
-    set output [exec vvp -n $binary]
-    if {![regexp -line {^corner (\S+)$} $output -> model_corner] || $model_corner ne $corner} {
-        error "the model did not read the parameters of $corner"
-    }
-    set values [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^point (\d+) (-?\d+) (\d) (\S+) (\S+)$} $line -> code temp test vref atest]} {
-            measure::numbers "model at code $code, $temp C" [list $vref $atest]
-            dict set values [list $code $temp $test] [list $vref $atest]
-        }
-    }
-    foreach point $points {
-        if {![dict exists $values $point]} {
-            error "the model printed nothing for $point"
-        }
-    }
-    return $values
-}
-
 # Code that the model trims to 1.2 V at 27 C
 set points {}
 for {set code 0} {$code < 128} {incr code} {
     lappend points [list $code 27 0]
 }
 lappend points {64 27 1}
-set at_27 [model_points model_27 $points]
-set code 0
-foreach point $points {
-    lassign $point candidate temp test
-    if {$test == 0 && abs([lindex [dict get $at_27 $point] 0] - $target) < abs([lindex [dict get $at_27 [list $code 27 0]] 0] - $target)} {
-        set code $candidate
-    }
-}
+set at_27 [model_compare::model_points $folder model_27 $points $folder $corner $vdd]
+set code [model_compare::trimmed_code $folder $folder $corner $vdd $target]
 puts "model: trims to code $code"
 puts "code = $code"
 
 # Whole circuit at 27 C first: codes 0, 64, 127 and the trimmed one, then test mode
-set fixture "[file join $root benches design.spice]\n.include [file join $root benches fixture.spice]"
-set dut "xdut vdda vddd 0 vref atest trim6 trim5 trim4 trim3 trim2 trim1 trim0 test_en arkgap"
-set guess [file join $root benches guess_full.spice]
-proc circuit {name code temps test} {
-    global fixture dut guess
-    set deck [ngspice::head "arkgap model comparison, code $code, test_en $test"]
-    append deck "\n.include $fixture\n$dut\n"
-    append deck "Vsupply supply 0 {vdd}\nVlogic logic_source 0 {vddd}\n"
-    append deck "Vtest test_source 0 [expr {$test ? "{vddd}" : 0}]\n"
-    return [ngspice::temperature_sweep $name $deck $temps {v(vref) v(atest)} $guess "alterparam code = $code\nreset"]
-}
-set error 0.0
 set error_27 0.0
 foreach check [lsort -unique -integer [list 0 64 127 $code]] {
-    lassign [circuit circuit_$check $check 27 0] circuit_vref
+    lassign [model_compare::circuit circuit_$check $check 27 0] circuit_vref
     set model_vref [lindex [dict get $at_27 [list $check 27 0]] 0]
     set difference [expr {([lindex $model_vref 0] - [lindex $circuit_vref 0]) * 1e3}]
     puts [format "model: code %d at 27 C, model %.6f V, circuit %.6f V, %+.4f mV" $check $model_vref [lindex $circuit_vref 0] $difference]
     set error_27 [expr {max($error_27, abs($difference))}]
 }
-lassign [circuit circuit_test 64 27 1] test_vref test_atest
+lassign [model_compare::circuit circuit_test 64 27 1] test_vref test_atest
 lassign [dict get $at_27 {64 27 1}] model_test_vref model_test_atest
 set test_difference [expr {($model_test_vref - [lindex $test_vref 0]) * 1e3}]
 set atest_difference [expr {($model_test_atest - [lindex $test_atest 0]) * 1e3}]
@@ -487,19 +426,10 @@ puts "error_27_mv = [format %.6g $error_27]"
 puts "atest_error_27_mv = [format %.6g [expr {abs($atest_difference)}]]"
 
 # Trimmed code over temperature, model and circuit
-set points [lmap temp $temps {list $code $temp 0}]
-set swept [model_points model_sweep $points]
-lassign [circuit circuit_sweep $code $temps 0] circuit_vref
-set error $error_27
-set worst_temp 27
-foreach temp $temps volt $circuit_vref {
-    set model_vref [lindex [dict get $swept [list $code $temp 0]] 0]
-    set difference [expr {($model_vref - $volt) * 1e3}]
-    puts [format "model: %4d C, model %.6f V, circuit %.6f V, %+.4f mV" $temp $model_vref $volt $difference]
-    if {abs($difference) > $error} {
-        set error [expr {abs($difference)}]
-        set worst_temp $temp
-    }
+lassign [model_compare::sweep $folder sweep $code $temps $folder $corner $vdd] error worst_temp
+if {$error_27 > $error} {
+    set error $error_27
+    set worst_temp 27
 }
 puts "worst_temp_c = $worst_temp"
 puts "error_mv = [format %.6g $error]"

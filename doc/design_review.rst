@@ -231,4 +231,7 @@ With every row of the specification met, the built circuit, its benches, the dra
      - Documents: the detector's release level was given as 0.7 V; the model's NaN claim held only after an input change.
      - Reset window stated without a level; the model's sentence narrowed.
      - Documents only; no run.
-
+   * - 29
+     - The shipped typical model parameters were stale: 3.25 mV off the transistors at code 0, 105 C; no row read that file.
+     - File written again; row model_shipped reads it at codes 0, 25, 103, 127 and the trimmed one.
+     - model_shipped at tt: SHIPPED_FIGURE.

@@ -47,7 +47,7 @@ Every bench of the whole circuit runs on the extracted netlists of these three c
 
 ## Model, register and flow
 
-`model/arkgap.sv` is a real-number SystemVerilog model of the macro for your chip-level simulations (doc/model.md). It reads like the core equation, and every term is fitted from a run of the block that sets it. The model bench (`benches/model.tcl`) makes those block runs at each corner, writes the parameters, runs the model in Icarus and the whole circuit in ngspice over -40 to 105 C at the code that the model trims to, and prints the largest difference (row model_error). `make model_parameters` types out the committed typical set, `model/arkgap_params.svh`.
+`model/arkgap.sv` is a real-number SystemVerilog model of the macro for your chip-level simulations (doc/model.md). It reads like the core equation, and every term is fitted from a run of the block that sets it. The model bench (`benches/model.tcl`) makes those block runs at each corner, writes the parameters, runs the model in Icarus and the whole circuit in ngspice over -40 to 105 C at the code that the model trims to, and prints the largest difference (row model_error). `make model_parameters` types out the committed typical set, `model/arkgap_params.svh`, and the bench `model_shipped` (row model_shipped) compares that file with the circuit at tt over temperature at codes 0, 25, 103, 127 and its trimmed code, so a set that the circuit has left behind fails CI.
 
 The test-access register `rtl/tar.sv` shifts the test bit and the trim code in serially and copies them to the macro's pins on an update. Its self-checking bench and its reset test run in Icarus around the register and the model (`benches/tar_sim.tcl`), and `flow/run.tcl` takes it through the kit's stock OpenROAD flow at the slow and fast standard-cell corners with a 5% derate. doc/datasheet.md is the user guide of the whole IP: ports, power-up and reset, the register, the trim procedure, test mode, characteristics and curves.
 

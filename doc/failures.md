@@ -201,3 +201,7 @@ With the new start-up, transients at ss, -40 C stopped with 'timestep too small'
 ## Signoff's own extraction of npn_array
 
 The whole sign-off was started on signoff's own extraction of npn_array (selft=1 and the 28 shorted dummies kept) on the circuit of commit bdc01ae. Its trim bench needed gmin stepping at most points (29 notes at tt, 28 at slow_cold), took 594 CPU-s at tt and 935 at slow_cold against about 65 and 84, and failed at fast_hot: no operating point at code 64, with a singular matrix at an npn13G2's inner collector node, gmin and source stepping and the transient operating point all failing; the sweep at tt failed too. The run was stopped after the trim bench's corners and 15 of its 30 samples. The whole circuit keeps the project's own extraction with selft=0 (row selft_extraction).
+
+## Shipped model parameters stale
+
+The committed typical parameter file had been written before the ladder, squarer, comp_sub, ptat_gen and error_amp changes. Against the whole circuit at tt it missed by 3.25 mV at code 0, 1.75 mV at code 25 and 0.41 mV at the trimmed code 63, all at 105 C: its I_COMP cubic term (-3.59e-12 against -2.99e-13 A/K^3 fitted now) flattened the current above 95 C, and at low codes the turn-on moves down with vref, so the cubic ran beyond its span. The model row had passed because its bench fits afresh and compares its own fit at the trimmed code. Fix: the file written again by `make model_parameters`, and the row model_shipped, which reads the committed file at five codes over temperature in every CI run: 0.189 mV at the worst, code 0 at 105 C.

@@ -15,7 +15,7 @@
 
 Once any input has changed, an X or Z on any trim bit or on test_en makes vref and atest NaN. While every input holds its value from time zero, both outputs read 0.0, as for a missing supply. Below 2.3 V of vdda the model gives 0.0 on both outputs. That level is a power-good stand-in and was not fitted to the circuit's dropout. Inside the model, `icomp` holds the curvature current in amperes.
 
-The parameters come from `arkgap_params.svh`, found on the include path. The committed `model/arkgap_params.svh` holds the typical corner and is typed out by `make model_parameters`. For another corner, take the file that the model bench writes into its run folder.
+The parameters come from `arkgap_params.svh`, found on the include path. The committed `model/arkgap_params.svh` holds the typical corner and is typed out by `make model_parameters`; run it again after any change to the circuit, since the row model_shipped reads this file in every CI run and fails on a stale one. For another corner, take the file that the model bench writes into its run folder.
 
 ## Equations
 
@@ -46,7 +46,7 @@ where I_COMP turns on at T_ON + T_ON_V (vref - 1.2 V), solved twice with vref.
 
 ## How the parameters are made
 
-The model bench (`benches/model.tcl`, bench `model`) runs the blocks above at the corner that it is given, on the same netlists as every other bench (the drawn core extracted), fits the parameters and writes `arkgap_params.svh`. It then runs the model in Icarus at all 128 codes at 27 C and takes the code nearest 1.2 V, as a tester would. It compares the model with the whole circuit at 27 C first (codes 0, 64, 127, that code, and test mode), then over -40 to 105 C in 5 C steps at that code. It prints the largest difference as `error_mv` and every fitted parameter as a figure. The block runs of the ladder, whose decoder nodes have no guess, and of the amplifier at its second supply, whose guess is for the corner's own, reach their first point by gmin stepping; the whole circuit's sweeps do not, but for one point at slow_cold, as in the trim bench. Its temperature sweeps, as every temperature sweep of the whole circuit, the line bench and the trim code sweep, use reltol = 1e-5, because at the default 1e-3 a DC sweep's diode voltages kept up to 0.2 mV of the previous point's solution.
+The model bench (`benches/model.tcl`, bench `model`) runs the blocks above at the corner that it is given, on the same netlists as every other bench (the drawn core extracted), fits the parameters and writes `arkgap_params.svh`. It then runs the model in Icarus at all 128 codes at 27 C and takes the code nearest 1.2 V, as a tester would. It compares the model with the whole circuit at 27 C first (codes 0, 64, 127, that code, and test mode), then over -40 to 105 C in 5 C steps at that code. It prints the largest difference as `error_mv` and every fitted parameter as a figure. The bench `model_shipped` (`benches/model_shipped.tcl`) runs the committed file in the same way at tt, over -40 to 105 C at codes 0, 25, 103, 127 and the code it trims to. The block runs of the ladder, whose decoder nodes have no guess, and of the amplifier at its second supply, whose guess is for the corner's own, reach their first point by gmin stepping; the whole circuit's sweeps do not, but for one point at slow_cold, as in the trim bench. Its temperature sweeps, as every temperature sweep of the whole circuit, the line bench and the trim code sweep, use reltol = 1e-5, because at the default 1e-3 a DC sweep's diode voltages kept up to 0.2 mV of the previous point's solution.
 
 ## Terms left out
 
@@ -56,7 +56,12 @@ The model bench (`benches/model.tcl`, bench `model`) runs the blocks above at th
 | The curvature chain against the whole circuit: vtop and the bias node held at the guess, the cubic's shape taken at 1.2 V | up to 0.04 mV from 80 to 105 C | model bench, each corner |
 | A rest that grows towards -40 C, whose cause was not isolated | 0.023 to 0.042 mV at -40 C | model bench, each corner |
 | The amplifier's error in the bench loop against the core | about 0.02 mV | fast_hot at 105 C: -5.9 uV against -7.9 uV at the inputs |
+| I_COMP's shape away from the trimmed code: the turn-on moves with vref, so at low codes the cubic is used above the span it was fitted on | up to 0.19 mV at code 0, 105 C | model_shipped at tt, figure error_code0_mv |
 | Ladder nonlinearity (0.05 to 0.24 ohm) | under 0.004 mV | trim_ladder figure ladder_nonlinearity_ohm |
 | Fit residuals of VBE1 and ΔVBE (under 2 and 1 uV) | under 0.01 mV | npn figures vbe1_fit_residual_uv, dvbe_fit_residual_uv |
 
-These add up to about 0.15 mV at the worst, and the bench's own comparison of all of them together is the model row. The model also has no dynamics (start-up, settling, supply rejection against frequency, noise), no mismatch (its parameters are those of a corner, without samples), no output impedance or load on vref and atest, and no I_COMP shape away from the trimmed code (the bench compares codes 0 and 127 at 27 C only, where I_COMP is a few fA), and no logic supply: with VDDD low the macro forces code 64 and test_en 0 itself, which your register's reset gives the model too.
+These add up to about 0.15 mV at the worst at the trimmed code, and the bench's own comparison of all of them together is the model row. The model also has no dynamics (start-up, settling, supply rejection against frequency, noise), no mismatch (its parameters are those of a corner, without samples), no output impedance or load on vref and atest, and no logic supply: with VDDD low the macro forces code 64 and test_en 0 itself, which your register's reset gives the model too.
+
+## Results
+
+RESULTS_PLACEHOLDER
