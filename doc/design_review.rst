@@ -235,3 +235,7 @@ With every row of the specification met, the built circuit, its benches, the dra
      - The shipped typical model parameters were stale: 3.25 mV off the transistors at code 0, 105 C; no row read that file.
      - File written again; row model_shipped reads it at codes 0, 25, 103, 127 and the trimmed one.
      - model_shipped at tt: SHIPPED_FIGURE.
+   * - 30
+     - At ss, 105 C, 2.5 V start-up held vref on its sense's trip: 62.6 us; mismatch samples stalled.
+     - Once the bias is up, the replica also copies the amplifier's PTAT bias.
+     - STARTUP_FIGURES

@@ -50,6 +50,8 @@ set characteristics {
     "Supply current" "tt, 3.3 V" supply_current circuit
     "Start-up to 0.1%" "10 us ramp to 2.5 V" startup_corners circuit
     "Start-up to 0.1%" "2.5 V, mismatch" startup_mismatch samples
+    "Start-up to 0.1%" "ss, 105 C, 2.5 and 3.6 V" startup_slow_hot circuit
+    "Start-up to 0.1%" "ss, 105 C, 2.5 V, mismatch" startup_mismatch_slow_hot samples
     "Highest output during start-up" "2.5 and 3.6 V" startup_overshoot circuit
     "Lowest supply holding the output to 0.1%" "1 V/ms fall" supply_low circuit
     "Output shift entering test mode" "27 C, untrimmed" testmode_shift circuit
@@ -58,6 +60,7 @@ set characteristics {
     "Core loop phase margin" "5 pF" core_phase_margin circuit
     "Core loop gain margin" "5 pF" core_gain_margin circuit
     "Model against the circuit" "-40 to 105 C" model_error model
+    "Shipped model parameters against the circuit" "tt, -40 to 105 C, 5 codes" model_shipped model
     "Register bench failures" "" tar_failures logic
     "Register outputs unknown after reset" "" tar_unknown_outputs logic
     "Register slack, slow" "50 MHz, 5% derate" tar_slack_slow routed

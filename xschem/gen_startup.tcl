@@ -9,7 +9,8 @@ schematic::text -400 -560 "level-sensitive start-up, 110 to 240 nA once released
 schematic::text -400 -500 "While vref is below 0.64 to 1.01 V, or vdda lacks headroom above it, det is high: MPINJ feeds vref and MPBS speeds the amplifier's bias."
 schematic::text -400 -470 "act, which holds pg at a replica of the output device and gates I_COMP off, falls only once det is low and the amplifier's bias (bias) is up as well."
 schematic::text -400 -440 "Both senses end in Schmitt triggers, so detb, bokb and act switch from rail to rail and never rest between them."
-schematic::text -400 -410 "It is not a latch, so a reference that falls into a wrong state is started again. MNH and MNH2 add hysteresis once released."
+schematic::text -400 -410 "Once the bias is up, the replica's bias adds a copy of the amplifier's PTAT bias, so the drive follows the core's current and vref passes the sense at every corner."
+schematic::text -400 -380 "It is not a latch, so a reference that falls into a wrong state is started again. MNH and MNH2 add hysteresis once released."
 
 # Ports
 schematic::port iopin vdda -200
@@ -82,9 +83,14 @@ schematic::device pmos MPBS {vdda actb bias vdda 0.3u 60u} "fast bias start: 0.2
 schematic::device pmos MPD {vdda x x vdda 16u 2u} "replica of the output device: 24/2 um stuck vref at 0.64 V at ff, 105 C, 2.5 V, 11/2 um overshot it to 1.45 V at ss, -40 C, 3.6 V"
 schematic::device pmos MPSW {x actb pg vdda 2u 0.5u} "joins pg to the replica while active"
 schematic::device nmos MNPD {x act xo vss 1u 100u} "replica bias: 1.5-4 uA"
+# The fixed bias alone fell with temperature and held vref at 0.74 V at ss, 105 C, 2.5 V, on the vref sense's trip.
+schematic::device nmos MNPT {x bias xs vss 4u 20u} "replica bias from the amplifier's 1 uA PTAT: five times its bias diode's W/L"
+schematic::device rppd RS {xs xr vss 0.5u 64u} "33k, a fifth of the amplifier's RN: the same drop, so MNPT mirrors at 5"
+schematic::device nmos MNPTA {xr act xb vss 2u 1u} "only while active"
+schematic::device nmos MNPTB {xb bokb xo vss 2u 1u} "only once the bias is up, so MPBS's push is not mirrored"
 # In a dip below about vref plus a threshold the output device ran in triode at the replica's gate voltage,
 # held vref within 50 mV of VDDA and carried it to 1.44 V on the return; with no headroom it is held off instead.
-schematic::device nmos MNPDOK {xo ok vss vss 1u 1u} "replica off while ok is low: pg rises to an idle replica"
+schematic::device nmos MNPDOK {xo ok vss vss 2u 1u} "replica off while ok is low: pg rises to an idle replica"
 schematic::device pmos MPX {vdda act x vdda 0.5u 1u} "released: x to vdda, else it floats at zero current"
 # With no headroom the amplifier pulled pg to its bottom past the idle replica, and vref followed VDDA within 50 mV.
 schematic::device pmos MPOFF {vdda ok pg vdda 0.5u 1u} "no headroom (ok low): output device off"
@@ -110,5 +116,9 @@ schematic::device cpara CWP2 {p2 vss 1f} "wire load"
 schematic::device cpara CWM2 {m2 vss 1f} "wire load"
 schematic::device cpara CWNA {na vss 1f} "wire load"
 schematic::device cpara CWXO {xo vss 1f} "wire load"
+schematic::device cpara CWXS {xs vss 2f} "wire load"
+schematic::device cpara CWXR {xr vss 1f} "wire load"
+schematic::device cpara CWXB {xb vss 1f} "wire load"
+schematic::device cpara CWOKL {okl vss 5f} "wire load: joins two 100 um devices"
 
 schematic::write [file join [file dirname [info script]] startup.sch]

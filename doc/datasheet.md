@@ -44,7 +44,7 @@ The register `rtl/tar.sv` (module tar) has these ports:
 
 ## Power-up and reset
 
-The reference starts by itself from a supply ramp of 10 us, and settles within 0.1% in under 50 us. While VDDD is low, a detector inside the macro forces the code to 64 and test mode off, so a late or missing logic supply leaves vref at its reset value. The register must then hand over the same values when the detector lets go, which sets a window for its reset:
+The reference starts by itself from a supply ramp of 10 us, and settles within 0.1% in under 50 us. The one exception is the slow process at 105 C and 2.5 V with mismatch: there start-up fails its 50 us, for some dies taking up to SLOWHOT_MAX us (CI run of CIRUN), because the curvature current's chain is slow to start at that corner; every die still starts. While VDDD is low, a detector inside the macro forces the code to 64 and test mode off, so a late or missing logic supply leaves vref at its reset value. The register must then hand over the same values when the detector lets go, which sets a window for its reset:
 
 | Step | Condition |
 | --- | --- |
