@@ -84,10 +84,11 @@ schematic::device pmos MPD {vdda x x vdda 16u 2u} "replica of the output device:
 schematic::device pmos MPSW {x actb pg vdda 2u 0.5u} "joins pg to the replica while active"
 schematic::device nmos MNPD {x act xo vss 1u 100u} "replica bias: 1.5-4 uA"
 # The fixed bias alone fell with temperature and held vref at 0.74 V at ss, 105 C, 2.5 V, on the vref sense's trip.
-schematic::device nmos MNPT {x bias xs vss 4u 20u} "replica bias from the amplifier's 1 uA PTAT: five times its bias diode's W/L"
+# The switch on act sits above MNPT: below it, MNPT's source floated once released and a DC sweep found no operating point.
+schematic::device nmos MNPTA {x act xa vss 2u 1u} "only while active"
+schematic::device nmos MNPT {xa bias xs vss 4u 20u} "replica bias from the amplifier's 1 uA PTAT: five times its bias diode's W/L"
 schematic::device rppd RS {xs xr vss 0.5u 64u} "33k, a fifth of the amplifier's RN: the same drop, so MNPT mirrors at 5"
-schematic::device nmos MNPTA {xr act xb vss 2u 1u} "only while active"
-schematic::device nmos MNPTB {xb bokb xo vss 2u 1u} "only once the bias is up, so MPBS's push is not mirrored"
+schematic::device nmos MNPTB {xr bokb xo vss 2u 1u} "only once the bias is up, so MPBS's push is not mirrored"
 # In a dip below about vref plus a threshold the output device ran in triode at the replica's gate voltage,
 # held vref within 50 mV of VDDA and carried it to 1.44 V on the return; with no headroom it is held off instead.
 schematic::device nmos MNPDOK {xo ok vss vss 2u 1u} "replica off while ok is low: pg rises to an idle replica"
@@ -118,7 +119,7 @@ schematic::device cpara CWNA {na vss 1f} "wire load"
 schematic::device cpara CWXO {xo vss 1f} "wire load"
 schematic::device cpara CWXS {xs vss 2f} "wire load"
 schematic::device cpara CWXR {xr vss 1f} "wire load"
-schematic::device cpara CWXB {xb vss 1f} "wire load"
+schematic::device cpara CWXA {xa vss 1f} "wire load"
 schematic::device cpara CWOKL {okl vss 5f} "wire load: joins two 100 um devices"
 
 schematic::write [file join [file dirname [info script]] startup.sch]

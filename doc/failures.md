@@ -215,4 +215,4 @@ At ss, 105 C, 2.5 V the start-up's drive (the injector and a replica biased by a
 3. The copy added only once the bias sense has let go (bokb), the fixed replica and the injector kept: taken. The release at ss, 105 C, 2.5 V now comes 2 to 5 us after the bias (about 21 us against 47 us), and the reference settles in 48.97 us (run of this change); the rest is the curvature chain: iref_gen's OTA slews its 5.4 pF for about 11 us, then comp_square's bias nodes bq and bc charge at Ib0 (about 110 nA) for about 20 us, and I_COMP's last 1.8 mV arrives 23 to 27 us after the release. Mismatch samples at that corner settle in 39.4 to 53.2 us (6 samples), so the mismatch row stays open.
 4. comp_square's bq pulled down while su is high, so its mirrors wait charged: 40.5 us at ss, 105 C, 2.5 V, but at release the squarer's output mirror burst on at cold (1.246 V peak at ss, -40 C, 3.6 V, and 48.2 us at ss, -40 C, 2.5 V, against 38.5). Not taken.
 
-The injector, the vref sense and its trip are unchanged. Node okl, between MNOKL and MNOKL2, had no wire load and rose up to 3.7 V above VDDA at slow_cold, 2.5 V; it has 5 fF now.
+The switch on act first sat below MNPT's degeneration; once released, MNPT's source then floated, and the comp bench's DC sweeps found no operating point at tt, -12 C (CI run of commit 7c22c40). The switch now sits above MNPT, so every node of the branch is held by a conducting device, and the guess was typed out again. The injector, the vref sense and its trip are unchanged. Node okl, between MNOKL and MNOKL2, had no wire load and rose up to 3.7 V above VDDA at slow_cold, 2.5 V; it has 5 fF now.
