@@ -232,10 +232,10 @@ With every row of the specification met, the built circuit, its benches, the dra
      - Reset window stated without a level; the model's sentence narrowed.
      - Documents only; no run.
    * - 29
-     - The shipped typical model parameters were stale: 3.25 mV off the transistors at code 0, 105 C; no row read that file.
-     - File written again; row model_shipped reads it at codes 0, 25, 103, 127 and the trimmed one.
-     - model_shipped at tt: SHIPPED_FIGURE.
+     - Shipped typical model parameters stale: 3.25 mV off at code 0, 105 C; no row read the file.
+     - File rewritten; row model_shipped reads it at five codes.
+     - model_shipped 0.189 mV (CI run of commit d9e76ec).
    * - 30
-     - At ss, 105 C, 2.5 V start-up held vref on its sense's trip: 62.6 us; mismatch samples stalled.
-     - Once the bias is up, the replica also copies the amplifier's PTAT bias.
-     - STARTUP_FIGURES
+     - At ss, 105 C, 2.5 V start-up held vref on its sense's trip: 62.6 us.
+     - Once the bias is up, the replica copies the amplifier's PTAT bias.
+     - 48.98 us; 20 mismatch samples up to 53.28 us, pending (CI run of commit d9e76ec).

@@ -58,59 +58,64 @@ Planted faults, each a patch in `tests/faults/` that signoff applies to a copy: 
 Every figure below comes from `signoff run signoff/arkgap.toml` at the corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 2.5 V, -40 C) and fast_hot (ff, 3.6 V, 105 C), with the drawn core extracted (npn_array, core_res, error_amp) and the other cells as schematics; signoff's status words "on the schematic" refer to those other cells. Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
 
 <!-- results: written by scripts/results.tcl -->
-From the CI run (.ci/run on a fresh clone, signoff run signoff/arkgap.toml) of commit c60eb22 on 2026-12-25, whose sign-off of arkgap ended SIGNOFF OPEN (core_res, error_amp and npn_array SIGNOFF PASS): every binding row is met; the stretch row for 5 ppm/C at typical is printed as missed, and the supply-dip rows, missed at slow_cold, are on the pending list.
+From the CI run (.ci/run on a fresh clone) of commit d9e76ec on 2026-12-25. Its specification stage for arkgap ended OPEN, 49 of 52 items, the three open ones on the pending list (startup_mismatch_slow_hot and the two supply-dip rows). The run did not finish: in its planted-fault stage the comp bench of the fault comp_sub_mirror_width found no operating point at fast_hot, 27 C, and was still in ngspice's transient fallback when it was stopped. That run therefore printed no SIGNOFF line and is not a sign-off; the last whole sign-off is the CI run of commit c60eb22 (SIGNOFF OPEN for arkgap, SIGNOFF PASS for core_res, error_amp and npn_array).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Temperature coefficient after trim, box method, -40 to 105 C, extracted core | at most 15 | 6.7784 | ppm/C | fast_hot | 6.5049 | 6.7784 | met on the schematic |
 | Temperature coefficient after trim at typical (stretch) | at most 5 | 6.5049 | ppm/C | tt | 6.5049 | 6.5049 | missed on the schematic (stretch) |
-| Output error after trim at 27 C, every mismatch sample | at least -0.2, at most 0.2 | -0.038039 | % | tt sample 25 | -0.038039 | 0.036964 | met on the schematic |
-| Output error before trim at 27 C, reported only | no limit | 0.10571 | % | tt sample 1 | -2.7147 | 3.0333 | measured on the schematic (stretch) |
+| Output error after trim at 27 C, every mismatch sample | at least -0.2, at most 0.2 | -0.038084 | % | tt sample 25 | -0.038084 | 0.035274 | met on the schematic |
+| Output error before trim at 27 C, reported only | no limit | 0.1055 | % | tt sample 1 | -2.7157 | 3.033 | measured on the schematic (stretch) |
 | Largest output step between adjacent trim codes | at most 1.2 | 0.93429 | mV | slow_cold temp=27 | 0.93361 | 0.93429 | met on the schematic |
 | Trim range below the output at the reset code | at least 1.5 | 4.8658 | % | slow_cold temp=27 | 4.8658 | 4.9052 | met on the schematic |
 | Trim range above the output at the reset code | at least 1.5 | 4.8462 | % | slow_cold temp=27 | 4.8462 | 4.8854 | met on the schematic |
 | Output voltage at the reset code, typical | at least 1.197, at most 1.203 | 1.2009 | V | tt | 1.2009 | 1.2009 | met on the schematic |
 | Output voltage at the reset code, every corner | at least 1.17, at most 1.23 | 1.205 | V | slow_cold | 1.1963 | 1.205 | met on the schematic |
-| Start-up to within 0.1% of final value, every mismatch sample at 2.5 V | at most 50 | 39.574 | us | tt vdd=2.5 sample 10 | 37.925 | 39.574 | met on the schematic |
-| Start-up to within 0.1% of final value, every corner | at most 50 | 45.428 | us | fast_hot vdd=2.5 | 26.517 | 45.428 | met on the schematic |
-| PTAT generator current within 1% of final value | at most 50 | 40.393 | us | slow_cold vdd=2.5 | 22.82 | 40.393 | met on the schematic |
-| Largest collector-emitter voltage of any npn, ramp and steady state | at most 1.5 | 0.76237 | V | slow_cold vdd=3.6 | 0.56449 | 0.76237 | met on the schematic |
-| Line regulation, 2.5 to 3.6 V | at most 2 | 0.019194 | mV/V | slow_cold | 0.019194 | 0.019194 | met on the schematic |
-| Supply rejection at 10 kHz | at least 40 | 66.38 | dB | slow_cold | 66.38 | 70.881 | met on the schematic |
+| Start-up to within 0.1% of final value, every mismatch sample at 2.5 V | at most 50 | 37.356 | us | tt vdd=2.5 sample 5 | 35.745 | 37.356 | met on the schematic |
+| Start-up to within 0.1% of final value, every corner | at most 50 | 45.565 | us | fast_hot vdd=2.5 | 26.551 | 45.565 | met on the schematic |
+| PTAT generator current within 1% of final value | at most 50 | 40.409 | us | slow_cold vdd=2.5 | 22.834 | 40.409 | met on the schematic |
+| Largest collector-emitter voltage of any npn, ramp and steady state | at most 1.5 | 0.76255 | V | slow_cold vdd=3.6 | 0.56447 | 0.76255 | met on the schematic |
+| Line regulation, 2.5 to 3.6 V | at most 2 | 0.019185 | mV/V | slow_cold | 0.019185 | 0.019185 | met on the schematic |
+| Supply rejection at 10 kHz | at least 40 | 66.476 | dB | slow_cold | 66.476 | 70.786 | met on the schematic |
 | Supply current, normal mode | at most 90 | 35.696 | uA | tt | 35.696 | 35.696 | met on the schematic |
-| Output shift on entering test mode, untrimmed, 27 C | at most 0.5 | 0.077438 | mV | slow_cold temp=27 | 0.003903 | 0.077438 | met on the schematic |
+| Output shift on entering test mode, untrimmed, 27 C | at most 0.5 | 0.064455 | mV | slow_cold temp=27 | 0.0041099 | 0.064455 | met on the schematic |
 | Temperature at which the rectified current turns on | at least 27 | 59.428 | C | fast_hot | 59.428 | 63.86 | met on the schematic |
 | Phase margin of the core loop, 5 pF load | at least 45 | 57.064 | deg | fast_hot | 57.064 | 63.302 | met on the schematic |
-| Gain margin of the core loop, 5 pF load | at least 10 | 19.776 | dB | slow_cold | 19.776 | 20.278 | met on the schematic |
-| Phase margin of the reference-current loop | at least 45 | 53.003 | deg | tt | 53.003 | 53.593 | met on the schematic |
+| Gain margin of the core loop, 5 pF load | at least 10 | 19.77 | dB | slow_cold | 19.77 | 20.273 | met on the schematic |
+| Phase margin of the reference-current loop | at least 45 | 53.003 | deg | tt | 53.003 | 53.592 | met on the schematic |
 | Gain margin of the reference-current loop | at least 10 | 14.243 | dB | fast_hot | 14.243 | 14.593 | met on the schematic |
-| Model against transistors, output over -40 to 105 C | at most 0.5 | 0.030118 | mV | slow_cold | 0.022092 | 0.030118 | met on the schematic |
+| Model against transistors, output over -40 to 105 C | at most 0.5 | 0.030119 | mV | slow_cold | 0.022093 | 0.030119 | met on the schematic |
 | Self-checking bench failures | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Worst setup or hold slack, slow corner | at least 0 | 0.399 | ns | tt | 0.399 | 0.399 | met |
 | Worst setup or hold slack, fast corner | at least 0 | 0.137 | ns | tt | 0.137 | 0.137 | met |
 | Routing violations after detailed route | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Smallest step between adjacent trim codes; a negative one is a non-monotonic code | at least 0 | 0.9123 | mV | fast_hot temp=27 | 0.9123 | 0.91287 | met on the schematic |
-| Line regulation at trim code 0 | at most 2 | 0.014743 | mV/V | slow_cold | 0.014743 | 0.014743 | met on the schematic |
-| Line regulation at trim code 127 | at most 2 | 0.015492 | mV/V | slow_cold | 0.015492 | 0.015492 | met on the schematic |
+| Line regulation at trim code 0 | at most 2 | 0.014744 | mV/V | slow_cold | 0.014744 | 0.014744 | met on the schematic |
+| Line regulation at trim code 127 | at most 2 | 0.01549 | mV/V | slow_cold | 0.01549 | 0.01549 | met on the schematic |
 | Output raised by the curvature current at 105 C, normal against test mode | at least 1.5, at most 2.5 | 1.6827 | mV | slow_cold | 1.6827 | 2.2903 | met on the schematic |
 | Curvature current at 27 C | at most 5 | 3.9381e-06 | nA | fast_hot | 2.9278e-07 | 3.9381e-06 | met on the schematic |
 | Curvature current at 105 C in test mode | at most 1 | 0.0026613 | nA | fast_hot | 0.0008827 | 0.0026613 | met on the schematic |
 | DC gain of the reference-current OTA's own loop, with the return through vref and the curvature chain taken out | at least 60 | 70.054 | dB | fast_hot | 70.054 | 71.544 | met on the schematic |
 | Output with the logic supply held at 0 V, which forces the reset code | at least 1.17, at most 1.23 | 1.205 | V | slow_cold vdd=2.5 | 1.1962 | 1.205 | met on the schematic |
-| Start-up with the logic supply held at 0 V | at most 50 | 45.438 | us | fast_hot vdd=2.5 | 38.595 | 45.438 | met on the schematic |
-| Start-up with the logic supply 20 us late | at most 50 | 45.435 | us | fast_hot vdd=2.5 | 38.599 | 45.435 | met on the schematic |
-| Start-up with the logic supply 20 us late, every mismatch sample | at most 50 | 39.584 | us | tt vdd=2.5 sample 10 | 37.917 | 39.584 | met on the schematic |
-| Highest output during start-up, at most 5% above 1.2 V | at most 1.26 | 1.2243 | V | tt vdd=3.6 | 1.2211 | 1.2243 | met on the schematic |
-| Lowest voltage of any node inside the start-up circuit during the power-up ramp | at least -0.5 | -0.06924 | V | slow_cold vdd=3.6 | -0.06924 | -0.035593 | met on the schematic |
-| Settling to within 0.1% of the final output after release from the 0.69 V state | at most 50 | 16.619 | us | fast_hot vdd=2.5 | 9.4039 | 16.619 | met on the schematic |
+| Start-up with the logic supply held at 0 V | at most 50 | 45.559 | us | fast_hot vdd=2.5 | 36.594 | 45.559 | met on the schematic |
+| Start-up with the logic supply 20 us late | at most 50 | 45.559 | us | fast_hot vdd=2.5 | 36.594 | 45.559 | met on the schematic |
+| Start-up with the logic supply 20 us late, every mismatch sample | at most 50 | 37.351 | us | tt vdd=2.5 sample 5 | 35.746 | 37.351 | met on the schematic |
+| Highest output during start-up, at most 5% above 1.2 V | at most 1.26 | 1.2235 | V | tt vdd=3.6 | 1.2122 | 1.2235 | met on the schematic |
+| Lowest voltage of any node inside the start-up circuit during the power-up ramp | at least -0.5 | -0.055409 | V | slow_cold vdd=3.6 | -0.055409 | -0.009453 | met on the schematic |
+| Settling to within 0.1% of the final output after release from the 0.69 V state | at most 50 | 11.597 | us | slow_cold vdd=3.6 | 8.087 | 11.597 | met on the schematic |
 | Output 60 us after release from the 0.69 V state | at least 1.17, at most 1.23 | 1.2051 | V | slow_cold vdd=3.6 | 1.1962 | 1.2051 | met on the schematic |
-| Start-up to within 0.1% of final value, every mismatch sample at fast_hot, 2.5 V | at most 50 | 47.088 | us | fast_hot vdd=2.5 sample 3 | 34.901 | 47.088 | met on the schematic |
-| Supply rejection at 10 kHz at both supply ends of every corner | at least 40 | 66.38 | dB | slow_cold vdd=2.5 | 66.38 | 73.464 | met on the schematic |
-| Highest output after the return from a supply dip | at most 1.26 |  | V |  |  |  | not measured |
-| Return to within 0.1% of the output before the dips, after each return | at most 50 |  | us |  |  |  | not measured |
-| Lowest VDDA on a 1 V/ms fall at which the output is still within 0.1% of its value at 2.5 V | at most 2.4 | 2.2234 | V | fast_hot | 1.9996 | 2.2234 | met on the schematic |
+| Start-up to within 0.1% of final value, every mismatch sample at fast_hot, 2.5 V | at most 50 | 46.915 | us | fast_hot vdd=2.5 sample 10 | 35.351 | 46.915 | met on the schematic |
+| Start-up to within 0.1% of final value at the slow process, 105 C | at most 50 | 48.98 | us | slow_cold temp=105 vdd=2.5 | 42.04 | 48.98 | met on the schematic |
+| Output 100 us after the start of the ramp at the slow process, 105 C; a start-up that never releases fails here | at least 1.17, at most 1.23 | 1.2092 | V | slow_cold temp=105 vdd=3.6 | 1.2091 | 1.2092 | met on the schematic |
+| Start-up to within 0.1% of final value, every mismatch sample at the slow process, 105 C, 2.5 V | at most 50 | 53.28 | us | slow_cold temp=105 vdd=2.5 sample 3 | 38.346 | 53.28 | missed on the schematic |
+| Output 100 us after the start of the ramp, every mismatch sample at the slow process, 105 C, 2.5 V, untrimmed; a sample that never releases rests near 0.7 V | at least 1.1, at most 1.3 | 1.238 | V | slow_cold temp=105 vdd=2.5 sample 7 | 1.168 | 1.238 | met on the schematic |
+| Supply rejection at 10 kHz at both supply ends of every corner | at least 40 | 66.476 | dB | slow_cold vdd=2.5 | 66.476 | 73.422 | met on the schematic |
+| Highest output after the return from a supply dip | at most 1.26 | 1.3904 | V | slow_cold vdd=3.6 | 1.2298 | 1.3904 | missed on the schematic |
+| Return to within 0.1% of the output before the dips, after each return | at most 50 | 58.715 | us | slow_cold vdd=2.5 | 23.157 | 58.715 | missed on the schematic |
+| Lowest VDDA on a 1 V/ms fall at which the output is still within 0.1% of its value at 2.5 V | at most 2.4 | 2.2233 | V | fast_hot | 1.9996 | 2.2233 | met on the schematic |
 | Turn-on temperature of the curvature current in the model, fitted from the chain's block run | at least 50, at most 95 | 81.2 | C | slow_cold | 79.1 | 81.2 | met on the schematic |
+| Shipped model parameters against the transistors, -40 to 105 C, at codes 0, 25, 103, 127 and the trimmed one | at most 0.5 | 0.1894 | mV | tt | 0.1894 | 0.1894 | met on the schematic |
 <!-- end of results -->
 
 ## Use
@@ -142,16 +147,15 @@ You need ngspice, xschem, Magic, KLayout with its Python module, netgen, Icarus 
 
 Whole-circuit operating points start Newton from a guess that `scripts/guess.tcl` writes for every net: a line in temperature for each corner, picked by the logic supply that marks the corner, and a line in the trim code, with every logic node following the code's bits. The guess sets ngspice's copynodesets, so each npn's inner nodes start at the guess of its terminals as well. The operating points that still need gmin stepping are listed in `signoff/pending` (newton_ops). Temperature sweeps are DC sweeps out from 27 C, so each point starts from the one before. The main job and the trim bench print each point with its CPU-seconds, and each sweep reports any operating point that needed gmin stepping. doc/failures.md gives the causes that were found and what is still open.
 
-Benchmark, from the CI run of commit c60eb22 (.ci/run on a fresh clone, 2026-12-25, with the sign-off running beside the main job on the same 8 cores). Every temperature sweep runs at reltol 1e-5 (doc/failures.md, Newton's tolerance and the trimmed output), and so do the start-up, power-up, dip and supply-sense transients (doc/failures.md, Start-up and dip benches losing the kit's npn13G2 at cold). CPU-s are ngspice's own counts in each run's log.
+Benchmark, from the specification stage of the CI run of commit d9e76ec (.ci/run on a fresh clone, 2026-12-25, with the sign-off running beside the main job on the same 8 cores). Every temperature sweep runs at reltol 1e-5 (doc/failures.md, Newton's tolerance and the trimmed output), and so do the start-up, power-up, dip and supply-sense transients (doc/failures.md, Start-up and dip benches losing the kit's npn13G2 at cold). CPU-s are ngspice's own counts in each run's log.
 
 | Run | Points | CPU-s | CPU-s a point |
 | --- | --- | --- | --- |
-| main job, tt, -40 to 105 C every 5 C, and 27 C | 31 | 65 | 1.26 going down, 2.96 going up |
-| trim bench sweep, tt | 30 | 94 | at most 4.57 |
-| trim bench sweep, slow_cold | 30 | 91 | at most 4.67 |
-| trim bench sweep, fast_hot | 30 | 86 | at most 4.44 |
+| trim bench sweep, tt | 30 | 60 | at most 3.01 |
+| trim bench sweep, slow_cold | 30 | 56 | at most 2.79 |
+| trim bench sweep, fast_hot | 30 | 57 | at most 2.73 |
 
-The whole of CI took 54.4 minutes, over the 30 minutes aimed at,, against 27.6 minutes for the CI run of commit bb16a11, before the start-up's and the dips' new benches and the tighter tolerance of the transients; the sign-off of arkgap alone took 39 minutes of it. `make` takes about a minute.
+The specification stage of arkgap took 37.5 minutes of that run (2249 s). The run as a whole did not finish: its planted-fault stage hung in the comp bench of comp_sub_mirror_width (see Results), so no whole CI time is given for it; the last whole CI run, of commit c60eb22, took 54.4 minutes, over the 30 minutes aimed at. `make` takes about a minute.
 
 ## Documents
 

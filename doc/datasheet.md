@@ -44,7 +44,7 @@ The register `rtl/tar.sv` (module tar) has these ports:
 
 ## Power-up and reset
 
-The reference starts by itself from a supply ramp of 10 us, and settles within 0.1% in under 50 us. The one exception is the slow process at 105 C and 2.5 V with mismatch: there start-up fails its 50 us, for some dies taking up to SLOWHOT_MAX us (CI run of CIRUN), because the curvature current's chain is slow to start at that corner; every die still starts. While VDDD is low, a detector inside the macro forces the code to 64 and test mode off, so a late or missing logic supply leaves vref at its reset value. The register must then hand over the same values when the detector lets go, which sets a window for its reset:
+The reference starts by itself from a supply ramp of 10 us, and settles within 0.1% in under 50 us. The one exception is the slow process at 105 C and 2.5 V with mismatch: there start-up fails its 50 us, for some dies taking up to 53.3 us (CI run of commit d9e76ec), because the curvature current's chain is slow to start at that corner; every die still starts. While VDDD is low, a detector inside the macro forces the code to 64 and test mode off, so a late or missing logic supply leaves vref at its reset value. The register must then hand over the same values when the detector lets go, which sets a window for its reset:
 
 | Step | Condition |
 | --- | --- |
@@ -93,31 +93,34 @@ With test_en = 1 the curvature current is switched off and atest carries V_PTAT,
 Min and max are over the three corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 2.5 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 105 C, bcs passives), and over mismatch samples where noted. Typ is tt without mismatch. Every bench of the whole circuit runs with the drawn core extracted and the other cells as schematics.
 
 <!-- characteristics: written by scripts/datasheet.tcl -->
-From the CI run of commit c60eb22.
+From the CI run of commit d9e76ec.
 
 | Characteristic | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Output at the reset code (64) | 3 corners | 1.196 | 1.201 | 1.205 | V | transistors, drawn core extracted |
-| Error before trim | 27 C, mismatch | -2.715 |  | 3.033 | % | transistors, drawn core extracted, 20 to 30 mismatch samples |
-| Error after trim | 27 C, mismatch | -0.03804 |  | 0.03696 | % | transistors, drawn core extracted, 20 to 30 mismatch samples |
+| Error before trim | 27 C, mismatch | -2.716 |  | 3.033 | % | transistors, drawn core extracted, 20 to 30 mismatch samples |
+| Error after trim | 27 C, mismatch | -0.03808 |  | 0.03527 | % | transistors, drawn core extracted, 20 to 30 mismatch samples |
 | Temperature coefficient after trim | -40 to 105 C, box | 6.505 | 6.505 | 6.778 | ppm/C | transistors, drawn core extracted |
 | Largest trim step | 27 C | 0.9336 | 0.934 | 0.9343 | mV | transistors, drawn core extracted |
 | Smallest trim step | 27 C | 0.9123 | 0.9126 | 0.9129 | mV | transistors, drawn core extracted |
 | Trim range below the reset code | 27 C | 4.866 | 4.891 | 4.905 | % | transistors, drawn core extracted |
 | Trim range above the reset code | 27 C | 4.846 | 4.871 | 4.885 | % | transistors, drawn core extracted |
-| Line regulation | 2.5 to 3.6 V, ss, -40 C | 0.01919 |  | 0.01919 | mV/V | transistors, drawn core extracted |
-| Supply rejection at 10 kHz | 2.5 and 3.6 V | 66.38 | 67.82 | 73.46 | dB | transistors, drawn core extracted |
+| Line regulation | 2.5 to 3.6 V, ss, -40 C | 0.01918 |  | 0.01918 | mV/V | transistors, drawn core extracted |
+| Supply rejection at 10 kHz | 2.5 and 3.6 V | 66.48 | 67.91 | 73.42 | dB | transistors, drawn core extracted |
 | Supply current | tt, 3.3 V | 35.7 | 35.7 | 35.7 | uA | transistors, drawn core extracted |
-| Start-up to 0.1% | 10 us ramp to 2.5 V | 26.52 | 38.6 | 45.43 | us | transistors, drawn core extracted |
-| Start-up to 0.1% | 2.5 V, mismatch | 37.92 |  | 39.57 | us | transistors, drawn core extracted, 20 to 30 mismatch samples |
-| Highest output during start-up | 2.5 and 3.6 V | 1.221 | 1.224 | 1.224 | V | transistors, drawn core extracted |
+| Start-up to 0.1% | 10 us ramp to 2.5 V | 26.55 | 36.59 | 45.56 | us | transistors, drawn core extracted |
+| Start-up to 0.1% | 2.5 V, mismatch | 35.75 |  | 37.36 | us | transistors, drawn core extracted, 20 to 30 mismatch samples |
+| Start-up to 0.1% | ss, 105 C, 2.5 and 3.6 V | 42.04 |  | 48.98 | us | transistors, drawn core extracted |
+| Start-up to 0.1% | ss, 105 C, 2.5 V, mismatch | 38.35 |  | 53.28 | us | transistors, drawn core extracted, 20 to 30 mismatch samples |
+| Highest output during start-up | 2.5 and 3.6 V | 1.212 | 1.212 | 1.224 | V | transistors, drawn core extracted |
 | Lowest supply holding the output to 0.1% | 1 V/ms fall | 2 | 2 | 2.223 | V | transistors, drawn core extracted |
-| Output shift entering test mode | 27 C, untrimmed | 0.003903 | 0.006856 | 0.07744 | mV | transistors, drawn core extracted |
+| Output shift entering test mode | 27 C, untrimmed | 0.00411 | 0.007277 | 0.06446 | mV | transistors, drawn core extracted |
 | Output lift by I_COMP | 105 C | 1.683 | 2.067 | 2.29 | mV | transistors, drawn core extracted |
 | Turn-on of the rectified current |  | 59.43 | 61.04 | 63.86 | C | transistors, drawn core extracted |
 | Core loop phase margin | 5 pF | 57.06 | 62.31 | 63.3 | deg | transistors, drawn core extracted |
-| Core loop gain margin | 5 pF | 19.78 | 19.81 | 20.28 | dB | transistors, drawn core extracted |
+| Core loop gain margin | 5 pF | 19.77 | 19.8 | 20.27 | dB | transistors, drawn core extracted |
 | Model against the circuit | -40 to 105 C | 0.02209 | 0.02209 | 0.03012 | mV | model against transistors |
+| Shipped model parameters against the circuit | tt, -40 to 105 C, 5 codes | 0.1894 | 0.1894 | 0.1894 | mV | model against transistors |
 | Register bench failures |  | 0 | 0 | 0 | count | register RTL and model in Icarus |
 | Register outputs unknown after reset |  | 0 | 0 | 0 | count | register RTL and model in Icarus |
 | Register slack, slow | 50 MHz, 5% derate | 0.399 | 0.399 | 0.399 | ns | routed register, OpenSTA |
