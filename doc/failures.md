@@ -219,4 +219,4 @@ The switch on act first sat below MNPT's degeneration; once released, MNPT's sou
 
 ## Planted comp_sub fault without an operating point
 
-In the CI run of commit d9e76ec the fault comp_sub_mirror_width (comp_sub's mirror drawn 7 um wide) reran the comp bench. Its first DC point, at fast_hot and 27 C, failed gmin and source stepping and fell into ngspice's transient fallback, which was still running after 19 minutes, when the run was stopped. The unfaulted circuit converges at every point of the same bench (comp_lift 1.683 to 2.290 mV in that run), and the same fault converged on the circuit before the start-up's bias copy (CI run of commit c60eb22). Its cause was not found in this session. Single operating points of the faulted circuit at fast_hot, 27 C (scratch decks made from that run's deck) fail gmin and source stepping in the same way with the start-up's new branch taken out, and also with the guess of commit c60eb22; so neither the branch nor the new guess alone is the cause. With the start-up cell as at commit c60eb22 (no new branch, MNPDOK 1 um) and that commit's guess, the faulted circuit fails gmin and source stepping at that point as well (scratch run, stopped in the transient fallback), so the missing operating point is older than the bias copy; why the c60eb22 CI run got past it was not found. Open.
+In the CI run of commit d9e76ec the fault comp_sub_mirror_width (comp_sub's mirror drawn 7 um wide) reran the comp bench. Its first DC point, at fast_hot and 27 C, failed gmin and source stepping and fell into ngspice's transient fallback, which was still running after 19 minutes, when the run was stopped. The unfaulted circuit converges at every point of the same bench (comp_lift 1.683 to 2.290 mV in that run), and the same fault converged on the circuit before the start-up's bias copy (CI run of commit c60eb22). Its cause was not found in this session. Single operating points of the faulted circuit at fast_hot, 27 C (scratch decks made from that run's deck) fail gmin and source stepping in the same way with the start-up's new branch taken out, and also with the guess of commit c60eb22; so neither the branch nor the new guess alone is the cause. With the start-up cell as at commit c60eb22 (no new branch, MNPDOK 1 um) and that commit's guess, the faulted circuit fails dynamic and true gmin stepping at that point as well (scratch run, stopped during source stepping), so the trouble is older than the bias copy; why the c60eb22 CI run got past it was not found. Open.
