@@ -87,7 +87,7 @@ schematic::device nmos MNPD {x act xo vss 1u 100u} "replica bias: 1.5-4 uA"
 # The switch on act sits above MNPT: below it, MNPT's source floated once released and a DC sweep found no operating point.
 schematic::device nmos MNPTA {x act xa vss 2u 1u} "only while active"
 schematic::device nmos MNPT {xa bias xs vss 4u 20u} "replica bias from the amplifier's 1 uA PTAT: five times its bias diode's W/L"
-schematic::device rppd RS {xs xr vss 0.5u 64u} "33k, a fifth of the amplifier's RN: the same drop, so MNPT mirrors at 5"
+schematic::device rppd RS {xs xr vss 0.5u 64u} "33k, a fifth of the amplifier's RN: the same drop, so MNPT mirrors at about 5 (4.2 to 6.9 uA)"
 schematic::device nmos MNPTB {xr bokb xo vss 2u 1u} "only once the bias is up, so MPBS's push is not mirrored"
 # In a dip below about vref plus a threshold the output device ran in triode at the replica's gate voltage,
 # held vref within 50 mV of VDDA and carried it to 1.44 V on the return; with no headroom it is held off instead.

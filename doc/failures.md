@@ -208,11 +208,11 @@ The committed typical parameter file had been written before the ladder, squarer
 
 ## Start-up at the slow corner when hot
 
-At ss, 105 C, 2.5 V the start-up's drive (the injector and a replica biased by a fixed NMOS with its gate at VDDA) held vref at 0.74 V, on the vref sense's trip point, so det took 26 us to fall after the bias was up and the reference settled in 62.6 us; some mismatch samples never released. The drive's two parts fall with temperature, while the core's current and the trip do not fall as fast. Attempts, each run at ss 105 C 2.5 V, ss -40 C 3.6 V and some of tt, ff and ss -40 C 2.5 V:
+At ss, 105 C, 2.5 V the start-up's drive (the injector and a replica biased by a fixed NMOS with its gate at VDDA) held vref at 0.74 V, on the vref sense's trip point, so det took 26 us to fall after the bias was up and the reference settled in 62.6 us; some mismatch samples never released. The drive's two parts fall with temperature, while the core's current and the trip do not fall as fast. Attempts, each a scratch transient (the startup bench's deck with the cell patched, not committed) at ss 105 C 2.5 V, ss -40 C 3.6 V and some of tt, ff and ss -40 C 2.5 V; the plateau figures are scratch DC sweeps with the start-up held active:
 
 1. The replica's bias wholly a copy of the amplifier's PTAT bias, through an NMOS with an rppd degeneration equal to the amplifier's RN, and an 8/2 um replica: with the start-up held active, vref rested at 1.05 to 1.15 V at every corner, supply and temperature. In the ramp, MPBS's push on the bias node was copied too, and vref reached 1.30 V at ss, -40 C, 3.6 V; without MPBS the bias sense never let go there; without the injector the release waited for the bias everywhere (52.6 to 57.6 us at ss, 105 C).
 2. The fixed replica kept, with the copy of the bias added while active: 49.0 us at ss, 105 C, 2.5 V, but 1.58 V at ss, -40 C, 3.6 V, where MPBS's push was copied before the bias sense let go.
-3. The copy added only once the bias sense has let go (bokb), the fixed replica and the injector kept: taken. The release at ss, 105 C, 2.5 V now comes 2 to 5 us after the bias (about 21 us against 47 us), and the reference settles in 48.97 us (run of this change); the rest is the curvature chain: iref_gen's OTA slews its 5.4 pF for about 11 us, then comp_square's bias nodes bq and bc charge at Ib0 (about 110 nA) for about 20 us, and I_COMP's last 1.8 mV arrives 23 to 27 us after the release. Over 20 mismatch samples at that corner start-up takes 38.35 to 53.28 us, 3 samples above 50, and every sample starts (CI run of commit d9e76ec), so the mismatch row stays open.
+3. The copy added only once the bias sense has let go (bokb), the fixed replica and the injector kept: taken. In the scratch node records the release at ss, 105 C, 2.5 V comes 2 to 5 us after the bias (about 21 us against 47 us), and in the CI run of commit d9e76ec the reference settles in 48.98 us; the rest is the curvature chain: iref_gen's OTA slews its 5.4 pF for about 11 us, then comp_square's bias nodes bq and bc charge at Ib0 (about 110 nA) for about 20 us, and I_COMP's last 1.8 mV arrives 23 to 27 us after the release. Over 20 mismatch samples at that corner start-up takes 38.35 to 53.28 us, 3 samples above 50, and every sample starts (CI run of commit d9e76ec), so the mismatch row stays open.
 4. comp_square's bq pulled down while su is high, so its mirrors wait charged: 40.5 us at ss, 105 C, 2.5 V, but at release the squarer's output mirror burst on at cold (1.246 V peak at ss, -40 C, 3.6 V, and 48.2 us at ss, -40 C, 2.5 V, against 38.5). Not taken.
 
 The switch on act first sat below MNPT's degeneration; once released, MNPT's source then floated, and the comp bench's DC sweeps found no operating point at tt, -12 C (CI run of commit 7c22c40). The switch now sits above MNPT, so every node of the branch is held by a conducting device, and the guess was typed out again. The injector, the vref sense and its trip are unchanged. Node okl, between MNOKL and MNOKL2, had no wire load and rose up to 3.7 V above VDDA at slow_cold, 2.5 V; it has 5 fF now.
