@@ -38,10 +38,11 @@ proc node_voltage {net} {
     return [string map {tguess temper} $value]
 }
 
-# Empty guess for blocks that need none
+# Empty guess for blocks that need none; a sweep sets its tguess all the same
+# copynodesets starts the npn's inner nodes at a deck's own nodesets: without it the npn pair needed gmin stepping at 105 C.
 set no_guess [file join $folder no_guess.spice]
 set channel [open $no_guess w]
-puts $channel "* no starting guess"
+puts $channel "* no starting guess\n.option copynodesets\n.param tguess=27"
 close $channel
 
 # Nodeset lines of the whole circuit's guess, as net and value
@@ -60,11 +61,12 @@ proc guess_nodesets {} {
 }
 
 # Guess file of one block run apart
+# copynodesets as in the whole circuit's guess: without it the curvature chain alone needed gmin stepping at 105 C.
 proc write_guess {name lines} {
     global folder
     set path [file join $folder guess_$name.spice]
     set channel [open $path w]
-    puts $channel [join [list ".param tguess=27" {*}$lines] \n]
+    puts $channel [join [list ".option copynodesets" ".param tguess=27" {*}$lines] \n]
     close $channel
     return $path
 }
@@ -226,8 +228,16 @@ foreach {name values others} [list LEAK $leak $leak_other DLEAK $leak_dummy $lea
 # because I_REF follows vref and moves the turn-on; I_COMP is what vtop's source takes.
 puts "model: curvature chain at $corner"
 set chain_guess [block_guess chain {ip4 iiref ipl iref_sq iref_sub ivp} {xptat xiref xsub xsquare}]
+# Test mode holds the squarer's og at ground, where the guess has its normal level; from there 105 C needed gmin stepping
+set channel [open $chain_guess]
+set lines [lsearch -all -inline -not -regexp [split [string trimright [read $channel]] \n] {v\(xsquare\.og\)}]
+close $channel
+set chain_test_guess [file join $folder guess_chain_test.spice]
+set channel [open $chain_test_guess w]
+puts $channel [join $lines \n]
+close $channel
 proc chain_sweep {name test level} {
-    global vdd temps chain_guess
+    global vdd temps chain_guess chain_test_guess
     set deck [ngspice::head "arkgap model, curvature chain, test_en $test, vref $level V"]
     append deck "\n.param code=64\n"
     append deck "xptat vdda 0 ip4 iamp iiref ivp ptat_gen\n"
@@ -240,7 +250,7 @@ proc chain_sweep {name test level} {
     append deck "Biamp iamp_source 0 v = [node_voltage iamp]\nViamp iamp_source iamp 0\nVsu su 0 0\n"
     append deck "Vtest test 0 [expr {$test * $vdd}]\nVtestb testb 0 [expr {(1 - $test) * $vdd}]\n"
     append deck "Ctester atest 0 10p\nRtester atest 0 10meg\n"
-    return [ngspice::temperature_sweep $name $deck $temps {i(vtop) i(viamp) v(atest)} $chain_guess]
+    return [ngspice::temperature_sweep $name $deck $temps {i(vtop) i(viamp) v(atest)} [expr {$test ? $chain_test_guess : $chain_guess}]]
 }
 set raised [expr {$target * 1.02}]
 lassign [chain_sweep chain_normal 0 $target] comp_normal bias_normal
@@ -408,18 +418,22 @@ puts "model: trims to code $code"
 puts "code = $code"
 
 # Whole circuit at 27 C first: codes 0, 64, 127 and the trimmed one, then test mode
+# Each run sweeps down to 27 C from 105 C, where the curvature chain is on at every corner. The chain may be on
+# at 27 C too (a planted fault of comp_sub turns it on below 27 C), and from the guess at 27 C, where it is off,
+# Newton did not reach it.
 set error_27 0.0
 foreach check [lsort -unique -integer [list 0 64 127 $code]] {
-    lassign [model_compare::circuit circuit_$check $check 27 0] circuit_vref
+    lassign [model_compare::circuit circuit_$check $check {105 27} 0] circuit_vref
+    set circuit_vref [lindex $circuit_vref end]
     set model_vref [lindex [dict get $at_27 [list $check 27 0]] 0]
-    set difference [expr {([lindex $model_vref 0] - [lindex $circuit_vref 0]) * 1e3}]
-    puts [format "model: code %d at 27 C, model %.6f V, circuit %.6f V, %+.4f mV" $check $model_vref [lindex $circuit_vref 0] $difference]
+    set difference [expr {([lindex $model_vref 0] - $circuit_vref) * 1e3}]
+    puts [format "model: code %d at 27 C, model %.6f V, circuit %.6f V, %+.4f mV" $check $model_vref $circuit_vref $difference]
     set error_27 [expr {max($error_27, abs($difference))}]
 }
-lassign [model_compare::circuit circuit_test 64 27 1] test_vref test_atest
+lassign [model_compare::circuit circuit_test 64 {105 27} 1] test_vref test_atest
 lassign [dict get $at_27 {64 27 1}] model_test_vref model_test_atest
-set test_difference [expr {($model_test_vref - [lindex $test_vref 0]) * 1e3}]
-set atest_difference [expr {($model_test_atest - [lindex $test_atest 0]) * 1e3}]
+set test_difference [expr {($model_test_vref - [lindex $test_vref end]) * 1e3}]
+set atest_difference [expr {($model_test_atest - [lindex $test_atest end]) * 1e3}]
 puts [format "model: test mode at 27 C, vref %+.4f mV, atest %+.4f mV against the circuit" $test_difference $atest_difference]
 set error_27 [expr {max($error_27, abs($test_difference))}]
 puts "error_27_mv = [format %.6g $error_27]"

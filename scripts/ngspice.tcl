@@ -88,62 +88,49 @@ proc ngspice::stepping {path} {
     return "operating points reached [join $words {, }]"
 }
 
-# Control lines for a temperature sweep: DC sweeps out from 27 C, in 1 C steps down and 0.5 C steps up
-# Each point starts from the one before, so only the 27 C point starts from the guess. The curvature
-# chain turns on within about 2 K, which a 5 C step, and at ff on the extracted core a 1 C step, did not
-# cross by Newton alone; there gmin stepping then found the unstable balance of the start-up's detector.
+# Control lines for a temperature sweep: one DC sweep down from the hottest point, in 1 C steps
+# Each point starts from the one before, so only the first starts from the guess, which the sweep sets to that
+# temperature. Going down, the curvature chain's rectifier turns off between points rather than on. Newton
+# reaches the rectifier's diode node from above only, since the kit's MOS model has no step limiting: sweeps
+# up from 27 C needed 0.5 C steps to cross the turn-on and still needed gmin stepping at ss, and a planted fault
+# that turns the chain on below 27 C left the 27 C start with no operating point (doc/failures.md).
 proc ngspice::temperature_points {temps expressions} {
-    set lines [list "rusage cputime"]
-    set index 0
-    foreach {direction chosen} [ngspice::temperature_halves $temps] {
-        if {[llength $chosen] == 0} {
-            continue
-        }
-        set end [lindex [lsort -integer $chosen] [expr {$direction > 0 ? "end" : 0}]]
-        # A sweep of one point prints nothing
-        if {$end == 27} {
-            set end 26
-        }
-        set step [expr {$direction > 0 ? 0.5 : 1}]
-        lappend lines "dc temp 27 [expr {$end + 0.01 * $direction}] [expr {$step * $direction}]"
-        set names {}
-        foreach temp $chosen {
-            set column 0
-            foreach expression $expressions {
-                lappend lines "let point_${index}_$column = ($expression)\[[expr {int(round(abs($temp - 27) / $step))}]\]"
-                lappend names point_${index}_$column
-                incr column
-            }
-            incr index
-        }
-        lappend lines "print [join $names]" "rusage cputime"
+    set order [ngspice::temperature_order $temps]
+    set top [lindex $order 0]
+    set bottom [lindex $order end]
+    # A sweep of one point prints nothing
+    if {$bottom == $top} {
+        set bottom [expr {$top - 1}]
     }
+    set lines [list "rusage cputime" "dc temp $top [expr {$bottom - 0.01}] -1"]
+    set names {}
+    set index 0
+    foreach temp $order {
+        set column 0
+        foreach expression $expressions {
+            lappend lines "let point_${index}_$column = ($expression)\[[expr {$top - $temp}]\]"
+            lappend names point_${index}_$column
+            incr column
+        }
+        incr index
+    }
+    lappend lines "print [join $names]" "rusage cputime"
     return [join $lines \n]
 }
 
-# Requested temperatures in sweep order: 27 C and below, then above
-proc ngspice::temperature_halves {temps} {
-    set down {}
-    set up {}
+# Requested temperatures in sweep order, hottest first
+proc ngspice::temperature_order {temps} {
     foreach temp $temps {
         if {![string is integer -strict $temp] || $temp < -55 || $temp > 150} {
             error "temperature $temp is not a whole degree from -55 to 150 C"
         }
-        if {$temp <= 27} {
-            lappend down $temp
-        } else {
-            lappend up $temp
-        }
     }
-    return [list -1 $down 1 $up]
+    return [lsort -integer -decreasing -unique $temps]
 }
 
 # Columns of such a sweep: one list of values for each expression, in the order of temps
 proc ngspice::temperature_columns {output temps expressions} {
-    set order {}
-    foreach {direction chosen} [ngspice::temperature_halves $temps] {
-        lappend order {*}$chosen
-    }
+    set order [ngspice::temperature_order $temps]
     set columns {}
     for {set column 0} {$column < [llength $expressions]} {incr column} {
         set values {}
@@ -156,39 +143,27 @@ proc ngspice::temperature_columns {output temps expressions} {
     return $columns
 }
 
-# Temperature sweep of the whole circuit, from the guess at 27 C
-# guess is a file of .nodeset lines. setup holds control lines run before the sweep, such as an alter of a source.
+# Temperature sweep of the whole circuit, from the guess at its hottest point
+# guess is a file of .nodeset lines that defines the parameter tguess. setup holds control lines run before the
+# sweep, such as an alter of a source.
 # Each point and its share of the sweep's CPU time are printed; operating points that needed gmin or source
 # stepping or the transient fallback are reported, and a point that was not printed fails the sweep.
 # Newton's tolerance is tightened: at the default reltol of 1e-3 a DC sweep's diode voltages kept up to
 # 0.2 mV of the previous point's solution, which moved the TC after trim by about 5%, at no saving of time.
 proc ngspice::temperature_sweep {name text temps expressions guess {setup {}}} {
-    set deck "$text\n.option reltol=1e-5\n.include $guess\n.control\n$setup\n[ngspice::temperature_points $temps $expressions]\n.endc\n"
+    set top [lindex [ngspice::temperature_order $temps] 0]
+    set deck "$text\n.option reltol=1e-5\n.include $guess\n.control\nalterparam tguess = $top\nreset\n$setup\n[ngspice::temperature_points $temps $expressions]\n.endc\n"
     set output [ngspice::run $name $deck]
 
-    # CPU time of each half, shared among its points
-    # The first call, before any analysis, may print nothing, so the last one of each half is taken
+    # CPU time of the sweep, shared among its points
+    # The first call, before any analysis, may print nothing, so the last one is taken
     set seconds {}
     foreach {match value} [regexp -all -inline {since last call \(seconds\) = (\S+)} $output] {
         lappend seconds $value
     }
-    set halves 0
-    foreach {direction chosen} [ngspice::temperature_halves $temps] {
-        incr halves [expr {[llength $chosen] > 0}]
-    }
-    set seconds [lrange $seconds end-[expr {$halves - 1}] end]
-    set shares {}
-    set half 0
-    foreach {direction chosen} [ngspice::temperature_halves $temps] {
-        if {[llength $chosen] == 0} {
-            continue
-        }
-        set cpu [lindex $seconds $half]
-        foreach temp $chosen {
-            dict set shares $temp [expr {$cpu eq "" ? "?" : [format %.2f [expr {$cpu / [llength $chosen]}]]}]
-        }
-        incr half
-    }
+    set cpu [lindex $seconds end]
+    set order [ngspice::temperature_order $temps]
+    set share [expr {$cpu eq "" ? "?" : [format %.2f [expr {$cpu / [llength $order]}]]}]
     set columns [ngspice::temperature_columns $output $temps $expressions]
     set index 0
     foreach temp $temps {
@@ -196,7 +171,7 @@ proc ngspice::temperature_sweep {name text temps expressions guess {setup {}}} {
         foreach column $columns {
             lappend values [lindex $column $index]
         }
-        puts [format "%s: %g C  %s  %s CPU-s" $name $temp [join $values "  "] [dict get $shares $temp]]
+        puts [format "%s: %g C  %s  %s CPU-s" $name $temp [join $values "  "] $share]
         incr index
     }
     set stepped [ngspice::stepping [file join [ngspice::setting DIR] $name.err]]

@@ -40,8 +40,8 @@ test temperature-missing "a sweep whose points were not all printed fails" -body
     ngspice::temperature_columns [ngspice::run resistor $deck] {27 50} {v(a)}
 } -returnCodes error -match glob -result "*no value for point_1_0"
 
-test sweep-known "a sweep out from 27 C gives the resistor's known voltages in the order asked" -body {
-    set guess [makeFile ".nodeset v(a)=1" sweep_guess.spice]
+test sweep-known "a sweep down from its hottest point gives the resistor's known voltages in the order asked" -body {
+    set guess [makeFile ".param tguess=27\n.nodeset v(a)=1" sweep_guess.spice]
     set deck "resistor\nI1 0 a 1m\nR1 a 0 1k tc1=1e-3"
     set columns [ngspice::temperature_sweep known $deck {105 -40 30} {v(a)} $guess]
     set values {}
@@ -52,9 +52,14 @@ test sweep-known "a sweep out from 27 C gives the resistor's known voltages in t
 } -result {1.078 0.933 1.003}
 
 test sweep-never "a sweep that prints no value fails" -body {
-    set only [makeFile "* no guess" only_guess.spice]
+    set only [makeFile "* no guess\n.param tguess=27" only_guess.spice]
     ngspice::temperature_sweep never "never\nV1 a 0 1\nR1 a 0 1k" {27} {v(nosuchnode)} $only
 } -returnCodes error -match regexp -result {ngspice|no value}
+
+test sweep-tguess "a guess that does not define tguess fails" -body {
+    set bare [makeFile ".nodeset v(a)=1" bare_guess.spice]
+    ngspice::temperature_sweep bare "bare\nI1 0 a 1m\nR1 a 0 1k" {27} {v(a)} $bare
+} -returnCodes error -match glob -result "*ngspice reported*"
 
 test sweep-grid "a temperature off the 1 C grid fails" -body {
     ngspice::temperature_points {27 30.5} {v(a)}
