@@ -94,7 +94,7 @@ At ff, 105 C and VDDA 2.5 V (the fast corner at the low supply end) the schemati
 
 At ff, 105 C on the extracted core, the trim bench's DC temperature sweep in 1 C steps needed gmin stepping at 79 C, where the curvature chain turns on within about 2 K, and the stepping landed on a second solution: vref at 0.69 V with the start-up detector's output at 1.49 V, halfway up, where its inverter and hysteresis hold it. That is the unstable balance of a comparator with hysteresis, which a DC solver can find but a circuit does not stay in; the result was 3107 ppm/C. The sweep up from 27 C now takes 0.5 C steps, which crosses the turn-on by Newton alone (largest step between points 25 uV), and the trim bench at ff gives 7.26 ppm/C.
 
-In the trim bench at slow_cold (ss models, 2.5 V) swept up to 105 C, the 0.5 C step still needs gmin stepping once, between 80.5 and 82 C where the chain turns on there (scratch runs of the trim bench's deck, 2026-12-25); 0.05 C and 0.25 C steps cross it by Newton alone, and raising itl2 to 400 at 0.5 C did not. In the CI run of commit 0537a60 with 0.25 C steps up, that point crossed, but the main job's sweep at tt then needed gmin stepping once where it had needed none, its points going up took 4.9 CPU-s each against 2.7, and CI took 33 minutes. The step is back at 0.5 C, and the slow_cold point stays open (newton_ops).
+In the trim bench at slow_cold (ss models, 2.5 V) swept up to 105 C, the 0.5 C step still needs gmin stepping once, between 80.5 and 82 C where the chain turns on there (scratch runs of the trim bench's deck, 2026-12-25); 0.05 C and 0.25 C steps cross it by Newton alone, and raising itl2 to 400 at 0.5 C did not. In the CI run of commit 0537a60 with 0.25 C steps up, that point crossed, but the main job's sweep at tt then needed gmin stepping once where it had needed none, its points going up took 4.9 CPU-s each against 2.7, and CI took 33 minutes. The step is back at 0.5 C, and the slow_cold point stays open (newton_ops). Since the sweeps run down from 105 C in 1 C steps (see Planted comp_sub fault without an operating point), the trim bench at slow_cold needs no gmin stepping: 6.679 ppm/C against 6.679 before (signoff sim of the trim bench at slow_cold on the benches of commit 8f52e05).
 
 ## Start-up pull-up nodes below ground
 
@@ -219,4 +219,33 @@ The switch on act first sat below MNPT's degeneration; once released, MNPT's sou
 
 ## Planted comp_sub fault without an operating point
 
-In the CI run of commit d9e76ec the fault comp_sub_mirror_width (comp_sub's mirror drawn 7 um wide) reran the comp bench. Its first DC point, at fast_hot and 27 C, failed gmin and source stepping and fell into ngspice's transient fallback, which was still running after 19 minutes, when the run was stopped. The unfaulted circuit converges at every point of the same bench (comp_lift 1.683 to 2.290 mV in that run), and the same fault converged on the circuit before the start-up's bias copy (CI run of commit c60eb22). Its cause was not found in this session. Single operating points of the faulted circuit at fast_hot, 27 C (scratch decks made from that run's deck) fail gmin and source stepping in the same way with the start-up's new branch taken out, and also with the guess of commit c60eb22; so neither the branch nor the new guess alone is the cause. With the start-up cell as at commit c60eb22 (no new branch, MNPDOK 1 um) and that commit's guess, the faulted circuit fails dynamic and true gmin stepping at that point as well (scratch run, stopped during source stepping), so the trouble is older than the bias copy; why the c60eb22 CI run got past it was not found. Open.
+In the CI run of commit d9e76ec the fault comp_sub_mirror_width (comp_sub's mirror drawn 7 um wide) reran the comp bench. Its first DC point, at fast_hot and 27 C, failed gmin and source stepping and fell into ngspice's transient fallback; the run was stopped after 62 minutes. In the project's CI run of commit f373e5f the comp and model benches of that fault ended with ngspice's error at fast_hot, so the planted-fault stage failed (2 of 4 items). The scratch operating points that an earlier version of this note cited ran at 105 C, the corner header's temperature, not at 27 C, so its conclusion (the trouble is older than the start-up's bias copy) is withdrawn. On the circuit of commit c60eb22 the faulted comp bench at fast_hot reached its 27 C point by dynamic gmin stepping (scratch signoff sim run of that commit with the fault applied).
+
+Cause: the fault turns the curvature chain on at 18.7 C at fast_hot, so at 27 C the rectifier's diode node ip4 sits at 0.566 V, while the guess has it at 0.207 V, where the chain is off. In scratch runs of the faulted comp deck at 27 C, Newton reached the point from ip4 at 0.55 V and above (0.6, 0.8 and 1.2 V also tried), and failed from 0.52 V and below, even with every other node set to the exact solution. The unfaulted circuit converged from every start tried, 0.45 to 1.2 V. The kit's MOS model has no step limiting: below its level the diode carries a small fraction of its current, and Newton's first step overshoots. Sweeps up from 27 C had met the same thing where the chain turns on (see Temperature sweep into the detector's balance).
+
+Tried and not kept:
+
+1. The guess writes ip4 at its highest value over the points (0.698 V). The guess's own run then needed gmin stepping at 9 of 16 typical codes and at -40 C at tt and ss.
+2. A sweep from 105 C straight to 27 C in one step: no operating point at 27 C at ff, and gmin stepping at codes 0 and 127.
+
+Fix:
+
+- Every temperature sweep (scripts/ngspice.tcl) now runs down from its hottest point in 1 C steps, starting from the guess at that temperature. Going down, the chain turns off between points rather than on.
+- The guess has slow_cold at 105 C and fast_hot at -40 C added, so each corner has a line on each side of 27 C. Before that, ss at 105 C started from the line through 27 and -40 C, with the chain off, and needed gmin stepping.
+- The model bench's whole-circuit checks at 27 C sweep down from 105 C.
+- The guesses of blocks run apart carry copynodesets, as the whole circuit's guess does. Without it, the curvature chain alone needed gmin stepping at 105 C.
+
+Single sweeps at 27 C still start from the guess there: the trim bench's code search and the main job's 27 C point. No planted fault reaches those runs.
+
+Results (signoff sim runs on the benches of commit 8f52e05, one corner each):
+
+| Run | Figure | Operating points |
+|---|---|---|
+| comp, fault applied, fast_hot | breakpoint 18.66 C, comp_lift 6.904 mV (the row fails, as the fault should make it) | Newton alone |
+| model, fault applied, fast_hot | model_comp_turn_on 40 C (the row fails) | Newton alone |
+| comp, slow_cold | comp_lift 1.683 mV (1.683 before) | Newton alone |
+| trim, slow_cold | 6.679 ppm/C (6.679 before) | Newton alone, where one point needed gmin stepping before |
+| model, tt | model_error 0.0225 mV (0.0221 before) | Newton alone |
+| model, slow_cold | model_error 0.0310 mV (0.0301 before) | the 27 C check at code 0 needed gmin stepping once |
+
+At slow_cold, 105 C and code 0, the guess's straight line in the code misses the ladder: in scratch runs, with the coarse taps' guess left out Newton converged, and with the fine taps' guess left out it did not converge at all. This point stays under newton_ops.
