@@ -214,7 +214,7 @@ With every row of the specification met, the built circuit, its benches, the dra
    * - 25
      - The comp_sub fault failed only comp_lift, so no model figure moved in CI.
      - Row model_comp_turn_on (50 to 95 C) on the model bench's fitted turn-on, and a second fault entry on it.
-     - Row model_comp_turn_on 79.1 to 81.2 C and model_error 0.02209 to 0.03012 mV (CI run of commit c60eb22); the fault entry comp_sub_mirror_width_model is caught in the same run.
+     - Row model_comp_turn_on 79.1 to 81.2 C and model_error 0.02254 to 0.03103 mV (CI run of commit a31f107); the fault entry comp_sub_mirror_width_model is caught in the same run.
    * - 26
      - flow/constraint.sdc launched tdi and tupd from tck's rising edge while the tester drives them 2 ns after the falling edge; the datasheet gave no input setup or hold.
      - Input delays from the falling edge (1 to 3 ns); the flow prints the pins' setup and hold, which the datasheet states.
@@ -234,8 +234,8 @@ With every row of the specification met, the built circuit, its benches, the dra
    * - 29
      - Shipped typical model parameters stale: 3.25 mV off at code 0, 105 C; no row read the file.
      - File rewritten; row model_shipped reads it at five codes.
-     - model_shipped 0.189 mV (CI run of commit d9e76ec).
+     - model_shipped 0.189 mV (CI run of commit a31f107).
    * - 30
      - At ss, 105 C, 2.5 V start-up held vref on its sense's trip: 62.6 us.
      - Once the bias is up, the replica copies the amplifier's PTAT bias.
-     - 48.98 us; 20 mismatch samples up to 53.28 us, pending (CI run of commit d9e76ec).
+     - 48.98 us; 20 mismatch samples up to 53.28 us, pending (CI run of commit a31f107).

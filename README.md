@@ -58,11 +58,11 @@ Planted faults, each a patch in `tests/faults/` that signoff applies to a copy: 
 Every figure below comes from `signoff run signoff/arkgap.toml` at the corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 2.5 V, -40 C) and fast_hot (ff, 3.6 V, 105 C), with the drawn core extracted (npn_array, core_res, error_amp) and the other cells as schematics; signoff's status words "on the schematic" refer to those other cells. Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
 
 <!-- results: written by scripts/results.tcl -->
-From the CI run (.ci/run on a fresh clone) of commit d9e76ec on 2026-12-25. Its specification stage for arkgap ended OPEN, 49 of 52 items, the three open ones on the pending list (startup_mismatch_slow_hot and the two supply-dip rows). The run did not finish: in its planted-fault stage the comp bench of the fault comp_sub_mirror_width found no operating point at fast_hot, 27 C, and was still in ngspice's transient fallback when it was stopped. That run therefore printed no SIGNOFF line and is not a sign-off; the last whole sign-off is the CI run of commit c60eb22 (SIGNOFF OPEN for arkgap, SIGNOFF PASS for core_res, error_amp and npn_array).
+From the CI run (.ci/run on a fresh clone) of commit a31f107 on 2026-12-26. Its specification stage for arkgap ended OPEN, 49 of 52 items, the three open ones on the pending list (startup_mismatch_slow_hot and the two supply-dip rows), and its planted-fault stage passed 4 of 4. The run printed SIGNOFF OPEN for arkgap, and SIGNOFF PASS for core_res, error_amp and npn_array.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Temperature coefficient after trim, box method, -40 to 105 C, extracted core | at most 15 | 6.7784 | ppm/C | fast_hot | 6.5049 | 6.7784 | met on the schematic |
+| Temperature coefficient after trim, box method, -40 to 105 C, extracted core | at most 15 | 6.7783 | ppm/C | fast_hot | 6.5049 | 6.7783 | met on the schematic |
 | Temperature coefficient after trim at typical (stretch) | at most 5 | 6.5049 | ppm/C | tt | 6.5049 | 6.5049 | missed on the schematic (stretch) |
 | Output error after trim at 27 C, every mismatch sample | at least -0.2, at most 0.2 | -0.038084 | % | tt sample 25 | -0.038084 | 0.035274 | met on the schematic |
 | Output error before trim at 27 C, reported only | no limit | 0.1055 | % | tt sample 1 | -2.7157 | 3.033 | measured on the schematic (stretch) |
@@ -84,17 +84,17 @@ From the CI run (.ci/run on a fresh clone) of commit d9e76ec on 2026-12-25. Its 
 | Gain margin of the core loop, 5 pF load | at least 10 | 19.77 | dB | slow_cold | 19.77 | 20.273 | met on the schematic |
 | Phase margin of the reference-current loop | at least 45 | 53.003 | deg | tt | 53.003 | 53.592 | met on the schematic |
 | Gain margin of the reference-current loop | at least 10 | 14.243 | dB | fast_hot | 14.243 | 14.593 | met on the schematic |
-| Model against transistors, output over -40 to 105 C | at most 0.5 | 0.030119 | mV | slow_cold | 0.022093 | 0.030119 | met on the schematic |
+| Model against transistors, output over -40 to 105 C | at most 0.5 | 0.031028 | mV | slow_cold | 0.022538 | 0.031028 | met on the schematic |
 | Self-checking bench failures | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Worst setup or hold slack, slow corner | at least 0 | 0.399 | ns | tt | 0.399 | 0.399 | met |
 | Worst setup or hold slack, fast corner | at least 0 | 0.137 | ns | tt | 0.137 | 0.137 | met |
 | Routing violations after detailed route | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Smallest step between adjacent trim codes; a negative one is a non-monotonic code | at least 0 | 0.9123 | mV | fast_hot temp=27 | 0.9123 | 0.91287 | met on the schematic |
-| Line regulation at trim code 0 | at most 2 | 0.014744 | mV/V | slow_cold | 0.014744 | 0.014744 | met on the schematic |
+| Line regulation at trim code 0 | at most 2 | 0.014743 | mV/V | slow_cold | 0.014743 | 0.014743 | met on the schematic |
 | Line regulation at trim code 127 | at most 2 | 0.01549 | mV/V | slow_cold | 0.01549 | 0.01549 | met on the schematic |
-| Output raised by the curvature current at 105 C, normal against test mode | at least 1.5, at most 2.5 | 1.6827 | mV | slow_cold | 1.6827 | 2.2903 | met on the schematic |
-| Curvature current at 27 C | at most 5 | 3.9381e-06 | nA | fast_hot | 2.9278e-07 | 3.9381e-06 | met on the schematic |
+| Output raised by the curvature current at 105 C, normal against test mode | at least 1.5, at most 2.5 | 1.6832 | mV | slow_cold | 1.6832 | 2.2903 | met on the schematic |
+| Curvature current at 27 C | at most 5 | 3.9381e-06 | nA | fast_hot | 2.928e-07 | 3.9381e-06 | met on the schematic |
 | Curvature current at 105 C in test mode | at most 1 | 0.0026613 | nA | fast_hot | 0.0008827 | 0.0026613 | met on the schematic |
 | DC gain of the reference-current OTA's own loop, with the return through vref and the curvature chain taken out | at least 60 | 70.054 | dB | fast_hot | 70.054 | 71.544 | met on the schematic |
 | Output with the logic supply held at 0 V, which forces the reset code | at least 1.17, at most 1.23 | 1.205 | V | slow_cold vdd=2.5 | 1.1962 | 1.205 | met on the schematic |
@@ -115,7 +115,7 @@ From the CI run (.ci/run on a fresh clone) of commit d9e76ec on 2026-12-25. Its 
 | Return to within 0.1% of the output before the dips, after each return | at most 50 | 58.715 | us | slow_cold vdd=2.5 | 23.157 | 58.715 | missed on the schematic |
 | Lowest VDDA on a 1 V/ms fall at which the output is still within 0.1% of its value at 2.5 V | at most 2.4 | 2.2233 | V | fast_hot | 1.9996 | 2.2233 | met on the schematic |
 | Turn-on temperature of the curvature current in the model, fitted from the chain's block run | at least 50, at most 95 | 81.2 | C | slow_cold | 79.1 | 81.2 | met on the schematic |
-| Shipped model parameters against the transistors, -40 to 105 C, at codes 0, 25, 103, 127 and the trimmed one | at most 0.5 | 0.1894 | mV | tt | 0.1894 | 0.1894 | met on the schematic |
+| Shipped model parameters against the transistors, -40 to 105 C, at codes 0, 25, 103, 127 and the trimmed one | at most 0.5 | 0.18941 | mV | tt | 0.18941 | 0.18941 | met on the schematic |
 <!-- end of results -->
 
 ## Use
@@ -145,17 +145,17 @@ You need ngspice, xschem, Magic, KLayout with its Python module, netgen, Icarus 
 
 ### Operating points and benchmark
 
-Whole-circuit operating points start Newton from a guess that `scripts/guess.tcl` writes for every net: a line in temperature for each corner, picked by the logic supply that marks the corner, and a line in the trim code, with every logic node following the code's bits. The guess sets ngspice's copynodesets, so each npn's inner nodes start at the guess of its terminals as well. The operating points that still need gmin stepping are listed in `signoff/pending` (newton_ops). Temperature sweeps are DC sweeps out from 27 C, so each point starts from the one before. The main job and the trim bench print each point with its CPU-seconds, and each sweep reports any operating point that needed gmin stepping. doc/failures.md gives the causes that were found and what is still open.
+Whole-circuit operating points start Newton from a guess that `scripts/guess.tcl` writes for every net: two lines in temperature for each corner, one each side of 27 C, picked by the logic supply that marks the corner, and a line in the trim code, with every logic node following the code's bits. The guess sets ngspice's copynodesets, so each npn's inner nodes start at the guess of its terminals as well. The operating points that still need gmin stepping are listed in `signoff/pending` (newton_ops). Temperature sweeps are DC sweeps down from their hottest point in 1 C steps, so each point starts from the one before and the curvature chain turns off between points rather than on; the first point starts from the guess at its temperature. The main job and the trim bench print each point with its CPU-seconds, and each sweep reports any operating point that needed gmin stepping. doc/failures.md gives the causes that were found and what is still open.
 
-Benchmark, from the specification stage of the CI run of commit d9e76ec (.ci/run on a fresh clone, 2026-12-25, with the sign-off running beside the main job on the same 8 cores). Every temperature sweep runs at reltol 1e-5 (doc/failures.md, Newton's tolerance and the trimmed output), and so do the start-up, power-up, dip and supply-sense transients (doc/failures.md, Start-up and dip benches losing the kit's npn13G2 at cold). CPU-s are ngspice's own counts in each run's log.
+Benchmark, from the specification stage of the CI run of commit a31f107 (.ci/run on a fresh clone, 2026-12-26, with the sign-off running beside the main job on the same 8 cores). Every temperature sweep runs at reltol 1e-5 (doc/failures.md, Newton's tolerance and the trimmed output), and so do the start-up, power-up, dip and supply-sense transients (doc/failures.md, Start-up and dip benches losing the kit's npn13G2 at cold). CPU-s are ngspice's own counts in each run's log.
 
-| Run | Points | CPU-s | CPU-s a point |
+| Run | Points reported (DC points) | CPU-s | CPU-s a reported point |
 | --- | --- | --- | --- |
-| trim bench sweep, tt | 30 | 60 | at most 3.01 |
-| trim bench sweep, slow_cold | 30 | 56 | at most 2.79 |
-| trim bench sweep, fast_hot | 30 | 57 | at most 2.73 |
+| trim bench sweep, tt | 30 (146) | 42 | 1.41 |
+| trim bench sweep, slow_cold | 30 (146) | 40 | 1.34 |
+| trim bench sweep, fast_hot | 30 (146) | 37 | 1.24 |
 
-The specification stage of arkgap took 37.5 minutes of that run (2249 s). The run as a whole did not finish: its planted-fault stage hung in the comp bench of comp_sub_mirror_width (see Results), so no whole CI time is given for it; the last whole CI run, of commit c60eb22, took 54.4 minutes, over the 30 minutes aimed at. `make` takes about a minute.
+The specification stage of arkgap took 42.9 minutes of that run (2576 s), against 37.5 minutes in the CI run of commit d9e76ec, whose sweeps went out from 27 C; the planted-fault stage took 532 s, and the whole CI run 55.5 minutes, over the 30 minutes aimed at. `make` takes about a minute.
 
 ## Documents
 

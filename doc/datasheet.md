@@ -44,7 +44,7 @@ The register `rtl/tar.sv` (module tar) has these ports:
 
 ## Power-up and reset
 
-The reference starts by itself from a supply ramp of 10 us, and settles within 0.1% in under 50 us. The one exception is the slow process at 105 C and 2.5 V with mismatch: there start-up fails its 50 us, for some dies taking up to 53.3 us (CI run of commit d9e76ec), because the curvature current's chain is slow to start at that corner; every die still starts. While VDDD is low, a detector inside the macro forces the code to 64 and test mode off, so a late or missing logic supply leaves vref at its reset value. The register must then hand over the same values when the detector lets go, which sets a window for its reset:
+The reference starts by itself from a supply ramp of 10 us, and settles within 0.1% in under 50 us. The one exception is the slow process at 105 C and 2.5 V with mismatch: there start-up fails its 50 us, for some dies taking up to 53.3 us (CI run of commit a31f107), because the curvature current's chain is slow to start at that corner; every die still starts. While VDDD is low, a detector inside the macro forces the code to 64 and test mode off, so a late or missing logic supply leaves vref at its reset value. The register must then hand over the same values when the detector lets go, which sets a window for its reset:
 
 | Step | Condition |
 | --- | --- |
@@ -93,7 +93,7 @@ With test_en = 1 the curvature current is switched off and atest carries V_PTAT,
 Min and max are over the three corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, 2.5 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 105 C, bcs passives), and over mismatch samples where noted. Typ is tt without mismatch. Every bench of the whole circuit runs with the drawn core extracted and the other cells as schematics.
 
 <!-- characteristics: written by scripts/datasheet.tcl -->
-From the CI run of commit d9e76ec.
+From the CI run of commit a31f107.
 
 | Characteristic | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -115,11 +115,11 @@ From the CI run of commit d9e76ec.
 | Highest output during start-up | 2.5 and 3.6 V | 1.212 | 1.212 | 1.224 | V | transistors, drawn core extracted |
 | Lowest supply holding the output to 0.1% | 1 V/ms fall | 2 | 2 | 2.223 | V | transistors, drawn core extracted |
 | Output shift entering test mode | 27 C, untrimmed | 0.00411 | 0.007277 | 0.06446 | mV | transistors, drawn core extracted |
-| Output lift by I_COMP | 105 C | 1.683 | 2.067 | 2.29 | mV | transistors, drawn core extracted |
+| Output lift by I_COMP | 105 C | 1.683 | 2.068 | 2.29 | mV | transistors, drawn core extracted |
 | Turn-on of the rectified current |  | 59.43 | 61.04 | 63.86 | C | transistors, drawn core extracted |
 | Core loop phase margin | 5 pF | 57.06 | 62.31 | 63.3 | deg | transistors, drawn core extracted |
 | Core loop gain margin | 5 pF | 19.77 | 19.8 | 20.27 | dB | transistors, drawn core extracted |
-| Model against the circuit | -40 to 105 C | 0.02209 | 0.02209 | 0.03012 | mV | model against transistors |
+| Model against the circuit | -40 to 105 C | 0.02254 | 0.02254 | 0.03103 | mV | model against transistors |
 | Shipped model parameters against the circuit | tt, -40 to 105 C, 5 codes | 0.1894 | 0.1894 | 0.1894 | mV | model against transistors |
 | Register bench failures |  | 0 | 0 | 0 | count | register RTL and model in Icarus |
 | Register outputs unknown after reset |  | 0 | 0 | 0 | count | register RTL and model in Icarus |

@@ -64,13 +64,13 @@ These add up to about 0.15 mV at the worst at the trimmed code, and the bench's 
 
 ## Results
 
-From the CI run of commit d9e76ec.
+From the CI run of commit a31f107.
 
 | Row | Corner | Largest difference |
 | --- | --- | --- |
-| model_error | tt | 0.02209 mV |
-| model_error | slow_cold | 0.03012 mV |
-| model_error | fast_hot | 0.02885 mV |
+| model_error | tt | 0.02254 mV |
+| model_error | slow_cold | 0.03103 mV |
+| model_error | fast_hot | 0.02852 mV |
 | model_shipped | tt | 0.1894 mV |
 
 model_shipped by code: code 0: 0.189 mV, code 25: 0.0307 mV, code 63: 0.0221 mV, code 103: 0.0221 mV, code 127: 0.0207 mV.
