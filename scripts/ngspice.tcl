@@ -90,10 +90,9 @@ proc ngspice::stepping {path} {
 
 # Control lines for a temperature sweep: one DC sweep down from the hottest point, in 1 C steps
 # Each point starts from the one before, so only the first starts from the guess, which the sweep sets to that
-# temperature. Going down, the curvature chain's rectifier turns off between points rather than on. Newton
-# reaches the rectifier's diode node from above only, since the kit's MOS model has no step limiting: sweeps
-# up from 27 C needed 0.5 C steps to cross the turn-on and still needed gmin stepping at ss, and a planted fault
-# that turns the chain on below 27 C left the 27 C start with no operating point (doc/failures.md).
+# temperature. Going down, the curvature chain's rectifier turns off between points rather than on: Newton
+# reaches its diode node from above only, since the kit's MOS model has no step limiting (doc/failures.md,
+# Planted comp_sub fault without an operating point).
 proc ngspice::temperature_points {temps expressions} {
     set order [ngspice::temperature_order $temps]
     set top [lindex $order 0]
