@@ -221,11 +221,11 @@ The switch on act first sat below MNPT's degeneration; once released, MNPT's sou
 
 In the CI run of commit d9e76ec the fault comp_sub_mirror_width (comp_sub's mirror drawn 7 um wide) reran the comp bench. Its first DC point, at fast_hot and 27 C, failed gmin and source stepping and fell into ngspice's transient fallback; the run was stopped after 62 minutes. In the project's CI run of commit f373e5f the comp and model benches of that fault ended with ngspice's error at fast_hot, so the planted-fault stage failed (2 of 4 items). The scratch operating points that an earlier version of this note cited ran at 105 C, the corner header's temperature, not at 27 C, so its conclusion (the trouble is older than the start-up's bias copy) is withdrawn. On the circuit of commit c60eb22 the faulted comp bench at fast_hot reached its 27 C point by dynamic gmin stepping (scratch signoff sim run of that commit with the fault applied).
 
-Cause: the fault turns the curvature chain on at 18.7 C at fast_hot, so at 27 C the rectifier's diode node ip4 sits at 0.566 V, while the guess has it at 0.207 V, where the chain is off. In scratch runs of the faulted comp deck at 27 C, Newton reached the point from ip4 at 0.55 V and above (0.6, 0.8 and 1.2 V also tried), and failed from 0.52 V and below, even with every other node set to the exact solution. The unfaulted circuit converged from every start tried, 0.45 to 1.2 V. The kit's MOS model has no step limiting: below its level the diode carries a small fraction of its current, and Newton's first step overshoots. Sweeps up from 27 C had met the same thing where the chain turns on (see Temperature sweep into the detector's balance).
+Cause: the fault turns the curvature chain on at 18.7 C at fast_hot, so at 27 C the rectifier's diode node ip4 sits at 0.566 V, while the guess has it at 0.207 V, where the chain is off. In scratch runs of the faulted comp deck at 27 C, Newton reached the point from ip4 at 0.55 V and above (0.6, 0.8 and 1.2 V also tried), and failed from 0.52 V and below; from 0.45 and 0.30 V it failed even with every other node set to the exact solution. The unfaulted circuit at fast_hot, 27 C converged from every start tried, 0.45 to 1.2 V. The kit's MOS model has no step limiting: below its level the diode carries a small fraction of its current, and Newton's first step overshoots. Sweeps up from 27 C had met the same thing where the chain turns on (see Temperature sweep into the detector's balance).
 
 Tried and not kept:
 
-1. The guess writes ip4 at its highest value over the points (0.698 V). The guess's own run then needed gmin stepping at 9 of 16 typical codes and at -40 C at tt and ss.
+1. The guess writes ip4 at its highest value over the points (0.698 V). The guess's own run then needed gmin stepping at 18 of the 32 typical codes and at -40 C at tt and ss.
 2. A sweep from 105 C straight to 27 C in one step: no operating point at 27 C at ff, and gmin stepping at codes 0 and 127.
 
 Fix:
