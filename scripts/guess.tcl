@@ -70,7 +70,7 @@ proc nodes {path} {
 }
 
 # Runs: each corner at 27 C and at both ends of the range at the reset code, and typical at the cover codes
-# Temperature sweeps start from the guess at their hottest point, where the curvature chain is on at every corner.
+# Sweeps over the range start from the guess at 105 C, where the curvature chain is on at every corner.
 set points {tt 27 tt -40 tt 105 slow_cold 27 slow_cold -40 slow_cold 105 fast_hot 27 fast_hot -40 fast_hot 105}
 puts "guess: operating points at [expr {[llength $points] / 2}] corners and temperatures and [llength $codes] codes"
 set jobs {}

@@ -248,6 +248,6 @@ Results (signoff sim runs on the benches of commit 8f52e05, one corner each):
 | model, tt | model_error 0.0225 mV (0.0221 before) | Newton alone |
 | model, slow_cold | model_error 0.0310 mV (0.0301 before) | the 27 C check at code 0 needed gmin stepping once |
 
-At slow_cold, 105 C and code 0, the guess's straight line in the code misses the ladder: in scratch runs, with the coarse taps' guess left out Newton converged, and with the fine taps' guess left out it did not converge at all. This point stays under newton_ops.
+At slow_cold, 105 C and code 0, the guess's straight line in the code misses the ladder: in scratch runs, with the coarse taps' guess left out Newton converged, and with the fine taps' guess left out it had not converged when the run was stopped after 200 s. This point stays under newton_ops.
 
 In the CI run of commit a31f107 the planted-fault stage passed 4 of 4 items. With the fault applied, comp_lift read 6.68 to 6.97 mV and model_comp_turn_on 40 C at the three corners. The faulted model bench at tt needed gmin stepping in three sweeps (chain_normal, circuit_63 and circuit_sweep); those runs are of the faulted circuit, not of the design. The unfaulted operating points that needed gmin stepping in that run are those listed under newton_ops. The specification stage took 2576 s, against 2249 s in the CI run of commit d9e76ec. The trim bench's sweeps took 37 to 42 CPU-s, against 56 to 60.
